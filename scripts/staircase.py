@@ -1,0 +1,144 @@
+#!/usr/bin/env python3
+"""Staircase figures of the whole-circuit run: linearity, unit step and power."""
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+SLOTS_PER_SAMPLE = 32
+HOLD_READ_SLOT = 8          # slot of the next sample at which the held output is read
+COLUMNS = ("time", "v(take)", "v(up)", "v(dn)", "v(refresh)", "v(outp)", "v(outn)",
+           "v(vdda)", "v(vddd)", "i(vvdda)", "i(vvddd)")
+
+
+class StaircaseError(Exception):
+    pass
+
+
+def read_table(path):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    if not os.path.isfile(path):
+        raise StaircaseError(f"no waveform file {path}")
+    with open(path) as handle:
+        header = handle.readline().split()
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise StaircaseError(f"{path}:{number}: unreadable line") from None
+    missing = [name for name in COLUMNS if name not in header]
+    if missing:
+        raise StaircaseError(f"{path}: missing columns {', '.join(missing)}")
+    data = np.array(rows)
+    if data.ndim != 2 or data.shape[0] < 10 or data.shape[1] != len(header):
+        raise StaircaseError(f"{path}: too few or ragged rows")
+    return {name: data[:, header.index(name)] for name in COLUMNS}
+
+
+def edges(time, signal, threshold, rising):
+    above = signal > threshold
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    index = index[above[index + 1] == rising]
+    # linear interpolation of the crossing
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = signal[index], signal[index + 1]
+    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+
+
+def expected_pulses(codes):
+    """Pulse count and refresh flag for every sample after reset."""
+    plan = [(abs(codes[0]), True)]
+    for previous, code in zip(codes, codes[1:]):
+        if code == 0:
+            plan.append((0, True))
+        else:
+            plan.append((abs(code - previous), False))
+    return plan
+
+
+def measure(table, codes):
+    time = table["time"]
+    logic_high = max(table["v(take)"].max(), table["v(up)"].max())
+    if logic_high <= 0.3:
+        raise StaircaseError("the decoder outputs never went high")
+    threshold = logic_high / 2
+
+    take_falls = edges(time, table["v(take)"], threshold, rising=False)
+    if len(take_falls) < len(codes):
+        raise StaircaseError(f"{len(take_falls)} TAKE strobes for {len(codes)} samples")
+    take_falls = take_falls[:len(codes)]
+    slot = np.median(np.diff(take_falls)) / SLOTS_PER_SAMPLE
+    if len(take_falls) > 1 and np.ptp(np.diff(take_falls)) > 0.01 * slot:
+        raise StaircaseError("TAKE strobes are not one sample apart")
+
+    # pulses and refresh of every sample
+    up_rises = edges(time, table["v(up)"], threshold, rising=True)
+    down_rises = edges(time, table["v(dn)"], threshold, rising=True)
+    refresh_high = table["v(refresh)"] > threshold
+    starts = np.concatenate(([time[0]], take_falls[:-1]))
+    seen = []
+    for start, end in zip(starts, take_falls):
+        pulses = int(np.sum((up_rises > start) & (up_rises <= end))
+                     + np.sum((down_rises > start) & (down_rises <= end)))
+        window = (time > start) & (time <= end)
+        seen.append((pulses, bool(np.any(refresh_high & window))))
+    plan = expected_pulses(codes)
+    for number, (got, want) in enumerate(zip(seen, plan)):
+        if got != want:
+            raise StaircaseError(f"sample {number}: {got[0]} pulses, refresh {got[1]}; "
+                                 f"expected {want[0]} pulses, refresh {want[1]}")
+    steps = {pulses for pulses, _ in plan}
+    missing = sorted(set(range(1, 16)) - steps)
+    if missing:
+        raise StaircaseError(f"step sizes never exercised: {missing}")
+    if not any(refresh and pulses == 0 and abs(codes[number - 1]) == 8
+               for number, (pulses, refresh) in enumerate(plan) if number):
+        raise StaircaseError("no refresh from full scale")
+
+    # held output, read in the next sample before the hold tracks again
+    read_times = take_falls + HOLD_READ_SLOT * slot
+    if read_times[-1] > time[-1]:
+        raise StaircaseError("the run ends before the last held value can be read")
+    differential = table["v(outp)"] - table["v(outn)"]
+    held = np.interp(read_times, time, differential)
+
+    codes = np.asarray(codes, dtype=float)
+    gain, offset = np.polyfit(codes, held, 1)
+    residual = held - (gain * codes + offset)
+    error_pct_fs = np.max(np.abs(residual)) / abs(gain) / 15 * 100
+
+    # mean power over the samples after reset
+    span = (time >= starts[1]) & (time <= take_falls[-1])
+    power = -(table["v(vdda)"] * table["i(vvdda)"] + table["v(vddd)"] * table["i(vvddd)"])
+    integrate = getattr(np, "trapezoid", None) or np.trapz
+    mean_power = integrate(power[span], time[span]) / np.ptp(time[span])
+
+    return {"error_pct_fs": error_pct_fs, "unit_step_mv": gain * 1e3,
+            "power_mw": mean_power * 1e3, "held_v": held}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--codes", required=True, help="comma-separated codes after reset")
+    parser.add_argument("--file", default="staircase.dat")
+    args = parser.parse_args(argv)
+    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.file)
+    try:
+        codes = [int(code) for code in args.codes.split(",")]
+        figures = measure(read_table(path), codes)
+    except (StaircaseError, ValueError) as error:
+        print(f"staircase: {error}", file=sys.stderr)
+        return 1
+    for name in ("error_pct_fs", "unit_step_mv", "power_mw"):
+        print(f"{name} = {figures[name]:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
