@@ -28,6 +28,25 @@ Bias
 - The first rppd of the constant-gm loop (20 um long) gave 57 uA a branch.
   A sweep of its length set it to 85 um, for 5.0 to 5.4 uA at typical.
 
+Core and iref
+-------------
+
+- The first iref drove its resistor from an NMOS follower, which pushed its
+  PMOS-pair amplifier into triode and left the resistor node 7% low
+  (typical). The pass device is now a PMOS source unit driven directly,
+  with 4 pF on its gate as the dominant pole.
+- With the wells of the source switches and cascodes on vdda, body effect
+  put vcasp at 0.58 V. Those wells now sit on their own sources, which
+  gives 1.06 V.
+- Trim legs that were switched off changed the gate leakage that the sink
+  bias supplies, which moved the sink by about 0.3% a leg and made the
+  trim curve non-monotonic. Each leg now always conducts and is steered to
+  the regulated drain or to vdda, and the curve is monotonic.
+- Newton fails on the trim operating points, and ngspice's transient
+  fallback stops microseconds short of DC (-0.03% read against -0.45%
+  settled at code 8). The cause is still open. The trim script treats the
+  fallback as a failure, so the trim bench is not in the configuration.
+
 Benches
 -------
 

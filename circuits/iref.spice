@@ -1,0 +1,35 @@
+.subckt iref vdda vssa vbp vcm sense res vbsrc vbsnk refp refn
+
+* DRAIN REFERENCES
+xrd1 vdda refp vssa rppd w=0.5u l=1270u b=0                  ; 0.6 VDDA
+xrd2 refp refn vssa rppd w=0.5u l=635u b=0                   ; 0.4 VDDA
+xrd3 refn vssa vssa rppd w=0.5u l=1270u b=0
+
+* AMPLIFIER
+* The resistor top (res) and the amplifier input (sense) are separate pins so that the
+* loop can be opened at a gate in a testbench. They are tied at the top level.
+xtail tail vbp vdda vdda sg13_hv_pmos w=3u l=1u ng=1        ; half a unit, 2.5 uA
+xinp mirror sense tail tail sg13_hv_pmos w=4u l=1u ng=1
+xinm vbsrc vcm tail tail sg13_hv_pmos w=4u l=1u ng=1
+xlodl mirror mirror vssa vssa sg13_hv_nmos w=2u l=2u ng=1
+xlodr vbsrc mirror vssa vssa sg13_hv_nmos w=2u l=2u ng=1
+
+* REFERENCE BRANCH
+* The pass device is one source unit, so its gate is the source bias. VCM over R sets the unit current.
+xpass res vbsrc vdda vdda sg13_hv_pmos w=12u l=5u ng=1
+xrset res vssa vssa rppd w=1u l=1336u b=0                    ; 347 kOhm for 4.75 uA at 3.3 V
+xcc vbsrc vdda cap_cmim w=52u l=52u                          ; 4 pF, dominant pole of the loop
+
+* SINK BRANCH
+* Scaled by 16/16.25 because the sink carries the code-8 trim leg on top of its sixteen units.
+xcopy vbsnk vbsrc vdda vdda sg13_hv_pmos w=11.82u l=5u ng=1
+xdsnk1 vbsnk vbsnk vssa vssa sg13_hv_nmos w=2u l=13u ng=1    ; four sink units
+xdsnk2 vbsnk vbsnk vssa vssa sg13_hv_nmos w=2u l=13u ng=1
+xdsnk3 vbsnk vbsnk vssa vssa sg13_hv_nmos w=2u l=13u ng=1
+xdsnk4 vbsnk vbsnk vssa vssa sg13_hv_nmos w=2u l=13u ng=1
+
+* WIRE ESTIMATES
+cw1 vbsrc vdda 10f   ; wire estimate
+cw2 vbsnk vssa 10f   ; wire estimate
+cw3 res vssa 5f      ; wire estimate
+.ends iref

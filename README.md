@@ -13,7 +13,7 @@ ishcidac is the audio DAC back end of a hearing and wearable chip on IHP SG13G2.
 
 ## Status and results
 
-This is the first cut. The amplifier chain (ota_int, hold, ota_buf) and the references (bias, vcmgen) are built and simulated on the schematic. The core, drv, iref, the two drain-regulating amplifiers and the pulse decoder are not built yet, so the whole circuit does not run yet and the unit step is not measured. Every row that is not met, and every part not built, is listed in `signoff/pending`, which CI prints.
+This is the first cut. The amplifier chain (ota_int, hold, ota_buf) and the references (bias, vcmgen) are built and simulated on the schematic. First cuts of the core, iref and the two drain-regulating amplifiers are in `circuits/`, with the trim search in `scripts/trim_search.py` (see `doc/trim.rst`), but none of them is in the sign-off configuration yet, because their operating points do not converge. drv and the pulse decoder are not built, so the whole circuit does not run yet and the unit step is not measured. Every row that is not met, and every part not built, is listed in `signoff/pending`, which CI prints.
 
 All figures below come from the CI run `signoff run signoff/ishcidac.toml` on the schematic (no layout is drawn yet). Corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, 0 C) and fast_hot (ff, 3.6 V, 85 C).
 
@@ -60,6 +60,7 @@ The project needs the `signoff` command, which is installed on the machine and j
 |---|---|
 | `circuits/` | one leaf subcircuit a file |
 | `benches/` | ngspice decks run by `signoff` |
+| `scripts/trim_search.py` | the documented trim search and its simulation (first cut, not yet in the configuration) |
 | `scripts/staircase.py` | figures of the whole-circuit staircase run (for the staircase bench, not built yet) |
 | `tests/` | pytest tests of the measurement scripts, and their cases |
 | `doc/design_review.rst` | review findings of the plan and what covers each |
