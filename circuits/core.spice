@@ -1,23 +1,21 @@
-.subckt core vdda vssa vcm vbsrc vbsnk vdp vdn vcasp vcasn wsp dsp wsn dsn
+.subckt core vdda vssa dump xref vbsrc vbsnk vdp vdn vcasp vcasn wsp dsp wsn dsn
 + selu selub seld seldb rst rstb trim0 trim1 trim2 trim3 vgp vgn intp intn
 
 * SOURCE
-* Switch and cascode wells sit on their own sources, because body effect at 1.3 V of
-* source-to-well bias would leave the cascodes no headroom.
-* Four 12u x 5u units give 240 um2 of gate area at gm/I near 5 for 19 uA.
+* The cascode sits between the regulated drain and the window and dump pair, so vdp and
+* the pair's common node cp always carry the cell current and never float.
 xsrc1 vdp vbsrc vdda vdda sg13_hv_pmos w=12u l=5u ng=1
 xsrc2 vdp vbsrc vdda vdda sg13_hv_pmos w=12u l=5u ng=1
 xsrc3 vdp vbsrc vdda vdda sg13_hv_pmos w=12u l=5u ng=1
 xsrc4 vdp vbsrc vdda vdda sg13_hv_pmos w=12u l=5u ng=1
+xsrcd1 vdp vdda vdda vdda sg13_hv_pmos w=12u l=5u ng=1       ; dummy
+xsrcd2 vdp vdda vdda vdda sg13_hv_pmos w=12u l=5u ng=1       ; dummy
 
-xswp vdp wsp cwp vdp sg13_hv_pmos w=6u l=0.5u ng=1      ; window, low is on
-xsdp vdp dsp cdp vdp sg13_hv_pmos w=6u l=0.5u ng=1      ; dump, low is on
-xcwp cwp vcasp busp cwp sg13_hv_pmos w=8u l=0.5u ng=1    ; Vov near 0.25 V, kept narrow for the bus capacitance
-xcdp cdp vcasp vcm cdp sg13_hv_pmos w=8u l=0.5u ng=1
+xcasp cp vcasp vdp vdda sg13_hv_pmos w=8u l=0.5u ng=1
+xswp wp wsp cp vdda sg13_hv_pmos w=6u l=0.5u ng=1            ; window, low is on
+xsdp dump dsp cp vdda sg13_hv_pmos w=6u l=0.5u ng=1          ; dump, low is on
 
 * SINK
-* Sixteen 2u x 13u units give 416 um2 at gm/I near 5. The trim legs below are
-* stacks of the same unit, so a stack of n carries about 1/n of a unit.
 xsnk1 vdn vbsnk vssa vssa sg13_hv_nmos w=2u l=13u ng=1
 xsnk2 vdn vbsnk vssa vssa sg13_hv_nmos w=2u l=13u ng=1
 xsnk3 vdn vbsnk vssa vssa sg13_hv_nmos w=2u l=13u ng=1
@@ -34,18 +32,17 @@ xsnk13 vdn vbsnk vssa vssa sg13_hv_nmos w=2u l=13u ng=1
 xsnk14 vdn vbsnk vssa vssa sg13_hv_nmos w=2u l=13u ng=1
 xsnk15 vdn vbsnk vssa vssa sg13_hv_nmos w=2u l=13u ng=1
 xsnk16 vdn vbsnk vssa vssa sg13_hv_nmos w=2u l=13u ng=1
+xsnkd1 vdn vssa vssa vssa sg13_hv_nmos w=2u l=13u ng=1       ; dummy
+xsnkd2 vdn vssa vssa vssa sg13_hv_nmos w=2u l=13u ng=1       ; dummy
 
-xswn vdn wsn cwn vssa sg13_hv_nmos w=2u l=0.5u ng=1      ; window, high is on
-xsdn vdn dsn cdn vssa sg13_hv_nmos w=2u l=0.5u ng=1      ; dump, high is on
-xcwn cwn vcasn busn vssa sg13_hv_nmos w=4u l=0.5u ng=1
-xcdn cdn vcasn vcm vssa sg13_hv_nmos w=4u l=0.5u ng=1
+xcasn cn vcasn vdn vssa sg13_hv_nmos w=4u l=0.5u ng=1
+xswn wn wsn cn vssa sg13_hv_nmos w=2u l=0.5u ng=1            ; window, high is on
+xsdn dump dsn cn vssa sg13_hv_nmos w=2u l=0.5u ng=1          ; dump, high is on
 
 * TRIM LEGS
 * Leg k is one device of the sink unit's width and 2^(5-k) times its length, about 0.2% of
-* the sink for trim0. A stack of that many units carried the same current within 5%, but its
-* inner nodes left no DC point at slow_cold. A leg always conducts and is steered to vdn or
-* to vdda. Switching it off instead changes the gate leakage of the leg that the sink bias
-* supplies, which moved the sink by 0.3%.
+* the sink for trim0. A leg always conducts and is steered to vdn or to vdda. Switching it
+* off instead changes the gate leakage of the leg that the sink bias supplies.
 xtinp0 trimb0 trim0 vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1
 xtinn0 trimb0 trim0 vssa vssa sg13_hv_nmos w=1u l=0.5u ng=1
 xtsw0 vdn trim0 t0_0 vssa sg13_hv_nmos w=1u l=0.5u ng=1
@@ -68,32 +65,36 @@ xtinp3 trimb3 trim3 vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1
 xtinn3 trimb3 trim3 vssa vssa sg13_hv_nmos w=1u l=0.5u ng=1
 xtsw3 vdn trim3 t3_0 vssa sg13_hv_nmos w=1u l=0.5u ng=1
 xtoff3 vdda trimb3 t3_0 vssa sg13_hv_nmos w=1u l=0.5u ng=1
-xt3 t3_0 vbsnk vssa vssa sg13_hv_nmos w=2u l=52u ng=1   ; 4 sink units long
+xt3 t3_0 vbsnk vssa vssa sg13_hv_nmos w=2u l=52u ng=1    ; 4 sink units long
 
 * DIRECTION SELECT
-* UP sends the source to vgn and the sink to vgp, DOWN swaps them.
-xsupn busp selu vgn vssa sg13_hv_nmos w=2u l=0.5u ng=1
-xsupp busp selub vgn vdda sg13_hv_pmos w=4u l=0.5u ng=1
-xsdpn busp seld vgp vssa sg13_hv_nmos w=2u l=0.5u ng=1
-xsdpp busp seldb vgp vdda sg13_hv_pmos w=4u l=0.5u ng=1
-xsunn busn selu vgp vssa sg13_hv_nmos w=2u l=0.5u ng=1
-xsunp busn selub vgp vdda sg13_hv_pmos w=4u l=0.5u ng=1
-xsdnn busn seld vgn vssa sg13_hv_nmos w=2u l=0.5u ng=1
-xsdnp busn seldb vgn vdda sg13_hv_pmos w=4u l=0.5u ng=1
+* UP sends the source to vgn and the sink to vgp, DOWN swaps them. The selected gate holds
+* the window drain at its virtual ground between pulses.
+xsupn wp selu vgn vssa sg13_hv_nmos w=2u l=0.5u ng=1
+xsupp wp selub vgn vdda sg13_hv_pmos w=4u l=0.5u ng=1
+xsdpn wp seld vgp vssa sg13_hv_nmos w=2u l=0.5u ng=1
+xsdpp wp seldb vgp vdda sg13_hv_pmos w=4u l=0.5u ng=1
+xsunn wn selu vgp vssa sg13_hv_nmos w=2u l=0.5u ng=1
+xsunp wn selub vgp vdda sg13_hv_pmos w=4u l=0.5u ng=1
+xsdnn wn seld vgn vssa sg13_hv_nmos w=2u l=0.5u ng=1
+xsdnp wn seldb vgn vdda sg13_hv_pmos w=4u l=0.5u ng=1
 
 * RESET
-xrpn vgp rst intp vssa sg13_hv_nmos w=4u l=0.5u ng=1
-xrpp vgp rstb intp vdda sg13_hv_pmos w=8u l=0.5u ng=1
-xrnn vgn rst intn vssa sg13_hv_nmos w=4u l=0.5u ng=1
-xrnp vgn rstb intn vdda sg13_hv_pmos w=8u l=0.5u ng=1
+* Both virtual grounds are held from xref during REFRESH, never from vcm.
+xrpn vgp rst xref vssa sg13_hv_nmos w=4u l=0.5u ng=1
+xrpp vgp rstb xref vdda sg13_hv_pmos w=8u l=0.5u ng=1
+xrnn vgn rst xref vssa sg13_hv_nmos w=4u l=0.5u ng=1
+xrnp vgn rstb xref vdda sg13_hv_pmos w=8u l=0.5u ng=1
 
 * INTEGRATING CAPACITORS
 xcintp vgp intp cap_cmim w=73u l=73u                     ; 8 pF
 xcintn vgn intn cap_cmim w=73u l=73u
 
 * WIRE ESTIMATES
-cwbp busp vssa 2f      ; wire estimate
-cwbn busn vssa 2f      ; wire estimate
+cwwp wp vssa 2f        ; wire estimate
+cwwn wn vssa 2f        ; wire estimate
+cwcp cp vssa 2f        ; wire estimate
+cwcn cn vssa 2f        ; wire estimate
 cwdp vdp vssa 10f      ; wire estimate
 cwdn vdn vssa 10f      ; wire estimate
 cwgp vgp vssa 20f      ; wire estimate

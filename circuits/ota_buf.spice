@@ -1,13 +1,13 @@
-.subckt ota_buf vdda vssa vbn vbp inp out
+.subckt ota_buf vdda vssa vbn vbp inp inm out
 
 * PMOS INPUT PAIR
 xtailp tailp vbp vdda vdda sg13_hv_pmos w=12u l=1u ng=2      ; two unit copies, 10 uA
-xinmp foldn out tailp tailp sg13_hv_pmos w=2u l=2u            ; low gm on purpose, the 10 pF load sets the second pole
+xinmp foldn inm tailp tailp sg13_hv_pmos w=2u l=2u            ; low gm on purpose, the 10 pF load sets the second pole
 xinpp foldp inp tailp tailp sg13_hv_pmos w=2u l=2u
 
 * NMOS INPUT PAIR
 xtailn tailn vbn vssa vssa sg13_hv_nmos w=4u l=1u ng=2       ; two unit copies, 10 uA
-xinmn topl out tailn vssa sg13_hv_nmos w=2u l=2u
+xinmn topl inm tailn vssa sg13_hv_nmos w=2u l=2u
 xinpn topr inp tailn vssa sg13_hv_nmos w=2u l=2u
 
 * FOLDED CASCODE
