@@ -1,0 +1,85 @@
+whole circuit on the decoder schedule with codes 1 and 2 alternating
+
+* TIMING
+.param slot = {1/19.6608e6}
+.param ts = {32*slot}
+.param t0 = {140*slot}
+.param edge = 0.5n
+.param tstop = {t0 + 32*ts + 12*slot}
+.func tc(n) = {t0 + n*ts - 8*slot}
+
+* SUPPLIES
+* Both supplies ramp up in 1 us with rst_n low, and the run starts from zero without an
+* operating point. The circuit has about 6 us to start before the first sample.
+vvdda supa 0 pwl(0 0 1u {vdd})
+rsupa supa vdda 0.5
+vvddd supd 0 pwl(0 0 1u {vddd})
+rsupd supd vddd 0.5
+
+* CLOCK, RESET AND CODES
+* The clock rises at every slot start. The decoder starts slot 0 on the third rising edge
+* after rst_n rises, which puts the first sample at t0. Each code is applied in slot 24 of
+* the sample before the one that registers it, and the first one is present through reset.
+* Code 1 is registered in even samples and code 2 in odd ones.
+vclk clksrc 0 pulse(0 {vddd} 0 {edge} {edge} {slot/2 - edge} {slot})
+rclk clksrc clk 50
+vrst rstsrc 0 pwl(0 0 {t0 - 2.5*slot} 0 {t0 - 2.5*slot + edge} {vddd})
+rrst rstsrc rst_n 1k
+vcode0 codesrc0 0 pulse({vddd} 0 {tc(1)} {edge} {edge} {ts - edge} {2*ts})
+vcode1 codesrc1 0 pulse(0 {vddd} {tc(1)} {edge} {edge} {ts - edge} {2*ts})
+vcode2 codesrc2 0 0
+vcode3 codesrc3 0 0
+rcode0 codesrc0 code0 1k
+rcode1 codesrc1 code1 1k
+rcode2 codesrc2 code2 1k
+rcode3 codesrc3 code3 1k
+
+* TRIM AT MID CODE
+vtrimhi trimhi 0 {vdd}
+rtrim3 trimhi trim3 10k
+rtrim2 trim2 0 10k
+rtrim1 trim1 0 10k
+rtrim0 trim0 0 10k
+
+* DAC AND ITS LOAD
+xdac vdda 0 vddd 0 clk rst_n code0 code1 code2 code3 trim0 trim1 trim2 trim3 take outp outn vcm
++ ishcidac
+rload outp outn 40k
+cloadp outp 0 10p
+cloadn outn 0 10p
+ctake take 0 20f
+
+.include circuits/ishcidac.spice
+.include circuits/decoder_cosim.spice
+
+* RUN
+* reltol is relaxed to 1e-3 here and trtol of the XSPICE bridges kept at 7 (xtrtol below),
+* which cut the run time by three. The 0.5% row is 7.5 mV, far above either error.
+.option reltol=1e-3
+.tran 0.5n {tstop} 0 10n uic
+.save v(take) v(xdac.up) v(xdac.dn) v(xdac.refresh) v(outp) v(outn) v(vdda) v(vddd)
++ i(vvdda) i(vvddd)
+
+.control
+set num_threads=1
+set xtrtol=7
+set wr_singlescale
+set wr_vecnames
+run
+if length(time) < 100
+  echo "direction schedule transient did not run"
+  quit 1
+end
+let take = v(take)
+let up = v(xdac.up)
+let dn = v(xdac.dn)
+let refresh = v(xdac.refresh)
+let outp = v(outp)
+let outn = v(outn)
+let vdda = v(vdda)
+let vddd = v(vddd)
+let idda = -i(vvdda)
+let iddd = -i(vvddd)
+wrdata direction_schedule.dat take up dn refresh outp outn vdda vddd idda iddd
+.endc
+.end
