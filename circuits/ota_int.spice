@@ -4,8 +4,8 @@
 * During REFRESH the amplifier is a follower and x is held from its own reference, so the
 * storage capacitor and the integrating capacitor (x to out) keep the same offset sample.
 xcs x inm cap_cmim w=36.5u l=36.5u                            ; 2 pF
-xfn inm rst out vssa sg13_hv_nmos w=1u l=0.5u ng=1
-xfp inm rstb out vdda sg13_hv_pmos w=2u l=0.5u ng=1
+xfn inm rst out vssa sg13_hv_nmos w=4u l=0.45u ng=1
+xfp inm rstb out vdda sg13_hv_pmos w=8u l=0.4u ng=1
 
 * INPUT PAIR
 xtail tail vbp vdda vdda sg13_hv_pmos w=24u l=1u ng=4        ; four unit copies, 20 uA
