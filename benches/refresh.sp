@@ -133,8 +133,9 @@ if cmstart < -1e2 or cmdrift < -1e2 or vcleared < -1e2 or vrebuilt < -1e2
   quit 1
 end
 
-* A charge that never reached full scale would make the residual look small.
-if vfull - vstart < 0.9
+* A charge that never reached full scale would make the residual look small. The bound is
+* low because the unit step at slow_cold is about half of typical in the present cells.
+if vfull - vstart < 0.6
   echo "refresh: the integrators were not charged to full scale"
   quit 1
 end

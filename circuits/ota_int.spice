@@ -3,8 +3,11 @@
 * OFFSET STORAGE
 * During REFRESH the amplifier is a follower and x is held from its own reference, so the
 * storage capacitor and the integrating capacitor (x to out) keep the same offset sample.
+* The follower switch opens on the same edge as the reset switches of the core. Its charge
+* moves every x node alike and depends on the offset only through the channel level, so no
+* order of opening is needed.
 xcs x inm cap_cmim w=36.5u l=36.5u                            ; 2 pF
-xfn inm rst out vssa sg13_hv_nmos w=4u l=0.45u ng=1
+xfn inm rst out vssa sg13_hv_nmos w=4u l=0.45u ng=1           ; minimum length, so Ron with Cs stays far above the follower crossover
 xfp inm rstb out vdda sg13_hv_pmos w=8u l=0.4u ng=1
 
 * INPUT PAIR
