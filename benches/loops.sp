@@ -156,7 +156,7 @@ foreach loop 1 2 3 4
     meas ac phase find gain_ph at=$&crossover
   end
   if low < -999 or lowphase < -999 or crossover < 0 or phase < -999
-    echo "$name: no unity-gain crossing"
+    echo "$name: no unity-gain crossing, $&low dB at 1 kHz"
     quit 1
   end
 
