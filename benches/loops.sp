@@ -38,7 +38,8 @@ vinjbufn injbufn 0 dc 0 ac 0
 
 * CURRENT CELLS AND XREF
 * Both cells dump into xref, so the drain loops see the dump cascodes. REFRESH is on, which
-* loads xref with both virtual grounds and the integrators as followers. Trim code 8.
+* loads xref with both virtual grounds and the integrators as followers. That is its heavier
+* load, since xref on DUMP alone kept 89 degrees at typical. Trim code 8.
 xbiascells vddcells 0 vbncells vbpcells bias
 xvcm vddcells 0 vcm vcmgen
 vwsp wsp 0 {vdd}
