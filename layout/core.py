@@ -120,26 +120,28 @@ class Tap:
         self.width = self.height = 1.0 if kind == "ntap1" else 0.78    # an ntap1 under 1 um breaks NBL.a
 
 
+def with_taps(devices, kind):
+    """Taps at both ends and after every second device, or every device where they are long,
+    keep each transistor within 20 um of one (LU.a, LU.b)."""
+    step = 2 if devices[0].width + GAP < 18 else 1
+    row = [Tap(kind)]
+    for k, device in enumerate(devices):
+        row.append(device)
+        if (k + 1) % step == 0 or k == len(devices) - 1:
+            row.append(Tap(kind))
+    return row
+
+
 def source_row():
-    row = [Tap("ntap1"), Mos("xsrcd1", "vdda", "vdda", "vdp")]
-    for k in range(1, SOURCE_UNITS + 1):
-        row.append(Mos(f"xsrc{k}", *(("vdp", "vbsrc", "vdda") if k % 2 else ("vdda", "vbsrc", "vdp"))))
-        # a well tap after every second unit keeps each PMOS within 20 um of one (LU.a)
-        if k % 2 == 0 and k < SOURCE_UNITS:
-            row.append(Tap("ntap1"))
-    return row + [Mos("xsrcd2", "vdp", "vdda", "vdda"), Tap("ntap1")]
+    units = [Mos(f"xsrc{k}", *(("vdp", "vbsrc", "vdda") if k % 2 else ("vdda", "vbsrc", "vdp")))
+             for k in range(1, SOURCE_UNITS + 1)]
+    return with_taps([Mos("xsrcd1", "vdda", "vdda", "vdp"), *units, Mos("xsrcd2", "vdp", "vdda", "vdda")], "ntap1")
 
 
 def sink_row():
-    row, units = [Tap("ptap1"), Mos("xsnkd1", "vssa", "vssa", "vdn")], []
-    for k in range(1, SINK_UNITS + 1):
-        units.append(Mos(f"xsnk{k}", *(("vdn", "vbsnk", "vssa") if k % 2 else ("vssa", "vbsnk", "vdn"))))
-    # a substrate tap after every second device keeps each NMOS within 20 um of one (LU.b)
-    for k, unit in enumerate(units):
-        row.append(unit)
-        if k % 2 == 0:
-            row.append(Tap("ptap1"))
-    return row + [Mos("xsnkd2", "vdn", "vssa", "vssa"), Tap("ptap1")]
+    units = [Mos(f"xsnk{k}", *(("vdn", "vbsnk", "vssa") if k % 2 else ("vssa", "vbsnk", "vdn")))
+             for k in range(1, SINK_UNITS + 1)]
+    return with_taps([Mos("xsnkd1", "vssa", "vssa", "vdn"), *units, Mos("xsnkd2", "vdn", "vssa", "vssa")], "ptap1")
 
 
 def switch_columns():
@@ -167,18 +169,19 @@ def switch_columns():
 
 # CHANNELS
 # Metal2 tracks, bottom to top; nets on one level share its height on either side of the axis.
-# In the middle channel the nets that only NMOS reach sit low and those that only PMOS reach sit
-# high, so drops from the two rows, which line up column by column, never overlap.
+# The PMOS and NMOS switch rows line up column by column with the same nets on the same sides.
+# Where they differ (the centre columns) the NMOS net sits lower in the middle channel, so drops
+# from the two rows never overlap there.
 CHANNELS = {
     **{f"leg{k}": ["vssa", "vbsnk", f"t{k}"] for k in range(len(LEGS))},
     "sink": ["vssa", "vbsnk", "vdn"],
     "lower": ["vdda", "vssa", "vdn", "t0 t2", "t1 t3", "trim0 trim2", "trim1 trim3", "vcasn", "wsn", "dsn",
               "selu", "seld", "rst"],
     "middle": ["cn", "wn", "vgp vgn", "xref", "dump", "trimb0 trimb2", "trimb1 trimb3", "wp", "cp"],
-    "upper": ["vcasp", "wsp", "dsp", "selub", "seldb", "rstb", "trim0 trim2", "trim1 trim3", "vdda", "vdp",
-              "vbsrc"],
+    "upper": ["vcasp", "wsp", "dsp", "selub", "seldb", "rstb", "trim0 trim2", "trim1 trim3", "vdda", "vdp"],
+    "source": ["vdda", "vdp", "vbsrc"],
 }
-RISERS_LEFT = ["vssa", "vbsnk", "vdn", "t0", "t1", "vdda", "trim0", "trim1"]
+RISERS_LEFT = ["vssa", "vbsnk", "vdn", "t0", "t1", "vdda", "vdp", "trim0", "trim1"]
 RISERS_RIGHT = ["t2", "t3", "trim2", "trim3"]
 
 
@@ -256,7 +259,7 @@ class Drawing:
             corner = y if align == "bottom" else y - element.height
             self.place(element, x, corner, channels)
             x += element.width + GAP
-        return max(e.height for e in elements)
+        return width / 2, max(e.height for e in elements)
 
     def columns(self, columns, y_pmos, y_nmos):
         widths = [max(e.width for e in column if e) for column in columns]
@@ -377,6 +380,8 @@ def draw(path):
     d = Drawing()
     y = 0.0
 
+    halves = []
+
     # TRIM LEGS
     # One leg a row, centred on the axis, each over a substrate tap as long as itself.
     for k in range(len(LEGS)):
@@ -385,14 +390,16 @@ def draw(path):
         d.pcell("ptap1", -leg.width / 2, y, w=f"{leg.width}u", l="0.78u")
         tap_top = y + 0.78
         y = tap_top + 1.0
-        d.row([leg], y, "bottom", {"up": f"leg{k}"})
+        halves.append(d.row([leg], y, "bottom", {"up": f"leg{k}"})[0])
         strip = leg.width / 2 - 0.15 if k < 2 else -leg.width / 2 + 0.15
         d.box("Metal1", strip - 0.08, tap_top - 0.3, strip + 0.08, y + 0.1)
         y = d.channel(f"leg{k}", y + leg.height)
 
     # SINK
     y = d.channel("sink", y)
-    y += d.row(sink_row(), y, "bottom", {"down": "sink"})
+    half, height = d.row(sink_row(), y, "bottom", {"down": "sink"})
+    halves.append(half)
+    y += height
 
     # SWITCHES
     columns = switch_columns()
@@ -404,10 +411,13 @@ def draw(path):
     y = d.channel("upper", y_pmos + max(p.height for p, _ in columns if p))
 
     # SOURCE
-    y += d.row(source_row(), y, "bottom", {"down": "upper"})
-    d.box("NWell", -right - 1.5, y_pmos - 1.5, right + 1.5, y + 1.5)
-    half = max(max(leg[1] for leg in LEGS) / 2, right) + 2.0
-    d.box("ThickGateOx", -half, -1.0, half, y + 2.0)
+    y = d.channel("source", y)
+    half, height = d.row(source_row(), y, "bottom", {"down": "source"})
+    y += height
+    well = max(half, right) + 1.5
+    d.box("NWell", -well, y_pmos - 1.5, well, y + 1.5)
+    oxide = max(halves + [well]) + 1.0
+    d.box("ThickGateOx", -oxide, -1.0, oxide, y + 2.0)
 
     # RISERS
     for k, net in enumerate(RISERS_LEFT):
