@@ -14,7 +14,7 @@ core charge moved into the virtual grounds per change of direction
 .param tflip={t0+1.5*tslot}
 
 * SUPPLY AND BIAS
-* The bias lines are held where the drain-regulating loops would put them: about 19 uA in
+* The bias lines are held where the drain-regulating loops would put them: about 20 uA in
 * each cell at typical, vdp at 0.7 and vdn at 0.3 of VDDA.
 vsup supply 0 {vdd}
 rsup supply vdda 1
