@@ -6,7 +6,7 @@ DECODER := build/rtl/pulse_decoder.vvp
 # every configuration but the locked limits and scratch copies
 CONFIGS := $(filter-out %.limits.toml signoff/scratch_%,$(wildcard signoff/*.toml))
 
-.PHONY: main test unit logic decoder rtl signoff pending clean crossings direction-schedule
+.PHONY: main test unit logic decoder rtl signoff pending clean crossings direction-schedule layout core-picture
 
 # WHOLE CIRCUIT AT TYPICAL
 main: rtl
@@ -26,6 +26,16 @@ logic:
 decoder: rtl
 	signoff sim $(CONFIG) decoder --corner typical,slow_cold,fast_hot
 
+# DRAWN CORE
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.py circuits/core.spice
+	$(PYTHON) layout/core.py $@
+
+# refreshes the committed picture of the layout
+core-picture: build/layout/core.gds
+	$(PYTHON) layout/snapshot.py $< doc/core_layout.png --width 1600 --height 1000
+
 # CROSSINGS
 # Each block's shortest bench once at the crossings of the supply, temperature and passive
 # ranges, outside CI. Logs go to build/crossings and the figures into doc/crossings.rst.
@@ -35,7 +45,7 @@ CROSS_BENCHES := integrator loops startup trim refresh updown direction
 CROSS_RUNS := $(foreach bench,$(CROSS_BENCHES),$(foreach corner,$(CROSS_CORNERS),build/crossings/$(bench).$(corner).log)) \
 	build/crossings/staircase.slow_hot.log build/crossings/staircase.fast_hot_low.log
 
-crossings: rtl $(CROSS_RUNS)
+crossings: rtl layout $(CROSS_RUNS)
 	@grep -H " = " $(CROSS_RUNS) | grep -v "^.*: *\*" > build/crossings/figures.txt || true
 	@cat build/crossings/figures.txt
 
@@ -53,7 +63,7 @@ direction-schedule: rtl
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:

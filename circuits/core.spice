@@ -87,16 +87,21 @@ xrnn vgn rst xref vssa sg13_hv_nmos w=4u l=0.5u ng=1
 xrnp vgn rstb xref vdda sg13_hv_pmos w=8u l=0.5u ng=1
 
 * INTEGRATING CAPACITORS
-xcintp vgp intp cap_cmim w=73u l=73u                     ; 8 pF
-xcintn vgn intn cap_cmim w=73u l=73u
-
-* WIRE ESTIMATES
-cwwp wp vssa 2f        ; wire estimate
-cwwn wn vssa 2f        ; wire estimate
-cwcp cp vssa 2f        ; wire estimate
-cwcn cn vssa 2f        ; wire estimate
-cwdp vdp vssa 10f      ; wire estimate
-cwdn vdn vssa 10f      ; wire estimate
-cwgp vgp vssa 20f      ; wire estimate
-cwgn vgn vssa 20f      ; wire estimate
+* Eight 1 pF units a side, the units of the common-centroid array of the drawn core.
+xcintp1 vgp intp cap_cmim w=25.81u l=25.81u
+xcintp2 vgp intp cap_cmim w=25.81u l=25.81u
+xcintp3 vgp intp cap_cmim w=25.81u l=25.81u
+xcintp4 vgp intp cap_cmim w=25.81u l=25.81u
+xcintp5 vgp intp cap_cmim w=25.81u l=25.81u
+xcintp6 vgp intp cap_cmim w=25.81u l=25.81u
+xcintp7 vgp intp cap_cmim w=25.81u l=25.81u
+xcintp8 vgp intp cap_cmim w=25.81u l=25.81u
+xcintn1 vgn intn cap_cmim w=25.81u l=25.81u
+xcintn2 vgn intn cap_cmim w=25.81u l=25.81u
+xcintn3 vgn intn cap_cmim w=25.81u l=25.81u
+xcintn4 vgn intn cap_cmim w=25.81u l=25.81u
+xcintn5 vgn intn cap_cmim w=25.81u l=25.81u
+xcintn6 vgn intn cap_cmim w=25.81u l=25.81u
+xcintn7 vgn intn cap_cmim w=25.81u l=25.81u
+xcintn8 vgn intn cap_cmim w=25.81u l=25.81u
 .ends core
