@@ -3,15 +3,15 @@ whole-circuit staircase with the decoder in d_cosim
 * TIMING
 .param slot = {1/19.6608e6}
 .param ts = {32*slot}
-.param t0 = {400*slot}
+.param t0 = {200*slot}
 .param edge = 0.5n
 .param tstop = {t0 + 16*ts + 12*slot}
 .func tc(n) = {t0 + n*ts - 8*slot}
 
 * SUPPLIES
 * Both supplies ramp up in 1 us with rst_n low, and the run starts from zero without an
-* operating point. The clock stays low for the first 380 slots, which leaves the gate
-* filters of the current cells about 19 us to settle at little cost in run time.
+* operating point. The circuit has about 9 us to start before the first sample. A clock held
+* low through the supply ramp left ngspice with a timestep too small near 1.4 V of VDDA.
 vvdda supa 0 pwl(0 0 1u {vdd})
 rsupa supa vdda 0.5
 vvddd supd 0 pwl(0 0 1u {vddd})
@@ -21,7 +21,7 @@ rsupd supd vddd 0.5
 * The clock rises at every slot start. The decoder starts slot 0 on the third rising edge
 * after rst_n rises, which puts the first sample at t0. Each code is applied in slot 24 of
 * the sample before the one that registers it, and the first one is present through reset.
-vclk clksrc 0 pulse(0 {vddd} {t0 - 20*slot} {edge} {edge} {slot/2 - edge} {slot})
+vclk clksrc 0 pulse(0 {vddd} 0 {edge} {edge} {slot/2 - edge} {slot})
 rclk clksrc clk 50
 vrst rstsrc 0 pwl(0 0 {t0 - 2.5*slot} 0 {t0 - 2.5*slot + edge} {vddd})
 rrst rstsrc rst_n 1k

@@ -1,4 +1,4 @@
-startup of bias and vcmgen on a VDDA ramp
+startup of the references and the unit current on a VDDA ramp
 
 * SUPPLY RAMP
 vramp src 0 pwl(0 0 {ramp} {vdd})
@@ -9,17 +9,33 @@ vprobe_cm vdda vdda_cm 0
 xbias vdda 0 vbn vbp bias
 xvcm vdda_cm 0 vcm vcmgen
 
+* UNIT CURRENT
+* The core sits with both cells on DUMP and REFRESH on, as under reset, and its supply pins
+* carry the source and sink currents through the gate filters.
+xiref vdda 0 vbp vcm irefres irefres vbsrc vbsnk refp refn iref
+xfilt vdda 0 vdda 0 vbsrc vbsnk vbsrcf vbsnkf gatefilt
+xxref vdda 0 vbn vbp vcm xref xref ota_buf
+xregp vdda 0 vbp refp vdp vcasp regamp_src
+xregn vdda 0 vbn refn vdn vcasn regamp_snk
+vprobe_src vdda vdda_core 0
+vprobe_snk vssa_core 0 0
+xcore vdda_core vssa_core xref xref vbsrcf vbsnkf vdp vdn vcasp vcasn vdda 0 0 vdda
++ vdda 0 vdda 0 vdda 0 0 0 0 vdda vgp vgn intp intn core
+rintp intp mid 1meg
+rintn intn mid 1meg
+
 * MIRROR COPIES
 * One unit copy on each bias line, drains at mid-rail so they see the Vds of a real mirror.
-vmid mid 0 {vdd/2}
+vmid midsrc 0 {vdd/2}
+rmid midsrc mid 1
 vprobe_n mid dn 0
 xcopy_n dn vbn 0 0 sg13_hv_nmos w=2u l=1u ng=1
 vprobe_p dp mid 0
 xcopy_p dp vbp vdda vdda sg13_hv_pmos w=6u l=1u ng=1
 
 .option method=gear reltol=1e-4
-.tran 50n {ramp + 40u}
-.save i(vprobe_cm) i(vprobe_n) i(vprobe_p) v(vdda)
+.tran 50n {ramp + 40u} 0 5n
+.save i(vprobe_cm) i(vprobe_n) i(vprobe_p) i(vprobe_src) i(vprobe_snk) v(vdda)
 
 .control
 set num_threads=1
@@ -48,10 +64,14 @@ let ifin_cm = i(vprobe_cm)[n-1]
 let err_n = abs(i(vprobe_n)/ifin_n - 1)
 let err_p = abs(i(vprobe_p)/ifin_p - 1)
 let err_cm = abs(i(vprobe_cm)/ifin_cm - 1)
+let ifin_src = i(vprobe_src)[n-1]
+let ifin_snk = i(vprobe_snk)[n-1]
+let err_src = abs(i(vprobe_src)/ifin_src - 1)
+let err_snk = abs(i(vprobe_snk)/ifin_snk - 1)
 let k = n - 1
 let tlast = 0
 while k > 0
-  if err_n[k] > 0.02 or err_p[k] > 0.02 or err_cm[k] > 0.02
+  if err_n[k] > 0.02 or err_p[k] > 0.02 or err_cm[k] > 0.02 or err_src[k] > 0.02 or err_snk[k] > 0.02
     let tlast = time[k]
     break
   end
@@ -67,6 +87,10 @@ if settle < 0
 end
 echo "ibias_n_ua = $&ibias_n"
 echo "ibias_p_ua = $&ibias_p"
+let isrc = ifin_src*1e6
+let isnk = ifin_snk*1e6
+echo "isrc_ua = $&isrc"
+echo "isnk_ua = $&isnk"
 echo "settle_us = $&settle"
 .endc
 .end

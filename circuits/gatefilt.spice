@@ -1,4 +1,4 @@
-.subckt gatefilt vdda vssa vbsrc vbsnk vbsrcf vbsnkf
+.subckt gatefilt vdda vssa rst rstb vbsrc vbsnk vbsrcf vbsnkf
 
 * SOURCE GATES
 * 318 kOhm and 10 pF put the corner near 50 kHz, far below the sample rate.
@@ -8,6 +8,13 @@ xcsrc vbsrcf vdda cap_cmim w=81.6u l=81.6u                   ; 10 pF, returned t
 * SINK GATES
 xrsnk vbsnk vbsnkf vssa rppd w=0.5u l=612u b=0
 xcsnk vbsnkf vssa cap_cmim w=81.6u l=81.6u
+
+* BYPASS DURING REFRESH
+* The resistors are shorted while REFRESH is high, which includes reset, because the sink
+* filter with the trim-leg gates behind it took 29 us to start. No pulse flows then, and the
+* sample that the capacitors keep is no larger than their own kT/C noise.
+xbsrc vbsrc rstb vbsrcf vdda sg13_hv_pmos w=1u l=0.5u ng=1   ; about 10 kOhm, against 89 kOhm of the iref diode
+xbsnk vbsnk rst vbsnkf vssa sg13_hv_nmos w=1u l=0.5u ng=1
 
 * WIRE ESTIMATES
 cw1 vbsrcf vssa 10f   ; wire estimate

@@ -13,7 +13,7 @@ xdrv vdda vssa vddd clkd up dn dir refresh track wsp dsp wsn dsn selu selub seld
 xvcm vdda vssa vcm vcmgen
 xbias vdda vssa vbn vbp bias
 xiref vdda vssa vbp vcm irefres irefres vbsrc vbsnk refp refn iref
-xfilt vdda vssa vbsrc vbsnk vbsrcf vbsnkf gatefilt
+xfilt vdda vssa rst rstb vbsrc vbsnk vbsrcf vbsnkf gatefilt
 xxref vdda vssa vbn vbp vcm xref xref ota_buf
 
 * CURRENT CELLS
