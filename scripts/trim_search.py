@@ -110,7 +110,7 @@ xbias vdda 0 vbn vbp bias
 xiref vdda 0 vbp vcm irefres irefres vbsrc vbsnk refp refn iref
 xregp vdda 0 vbp refp vdp vcasp regamp_src
 xregn vdda 0 vbn refn vdn vcasn regamp_snk
-xcore coresupply 0 dump vbsrc vbsnk vdp vdn vcasp vcasn wsp dsp wsn dsn selu selub seld seldb rst rstb
+xcore coresupply 0 dump vcm vbsrc vbsnk vdp vdn vcasp vcasn wsp dsp wsn dsn selu selub seld seldb rst rstb
 + trim0 trim1 trim2 trim3 vgp vgn intp intn core
 """
 
@@ -118,9 +118,9 @@ xcore coresupply 0 dump vbsrc vbsnk vdp vdn vcasp vcasn wsp dsp wsn dsn selu sel
 # Guesses near the working point let Newton converge at once. Without them source stepping
 # fails on most mismatch samples, and ngspice falls back to a transient op.
 def nodesets(vdd):
-    guesses = {"vcm": vdd / 2, "irefres": vdd / 2, "refp": 0.6 * vdd, "refn": 0.4 * vdd,
-               "vdp": 0.6 * vdd, "vdn": 0.4 * vdd, "vbsrc": vdd - 1.04, "vbsnk": 1.0,
-               "vcasp": 0.6 * vdd - 0.92, "vcasn": 0.4 * vdd + 1.1, "vgp": vdd / 2, "vgn": vdd / 2}
+    guesses = {"vcm": vdd / 2, "irefres": vdd / 2, "refp": 0.68 * vdd, "refn": 0.32 * vdd,
+               "vdp": 0.68 * vdd, "vdn": 0.32 * vdd, "vbsrc": vdd - 1.4, "vbsnk": 1.36,
+               "vcasp": 0.68 * vdd - 1.3, "vcasn": 0.32 * vdd + 1.03, "vgp": vdd / 2, "vgn": vdd / 2}
     return ".nodeset " + " ".join(f"v({node})={value:.4f}" for node, value in guesses.items())
 
 
