@@ -50,7 +50,7 @@ rtrim trims trim3 1k
 xvcm vdda 0 vcm vcmgen
 xbias vdda 0 vbn vbp bias
 xiref vdda 0 vbp vcm irefres irefres vbsrc vbsnk refp refn iref
-xfilt vdda 0 vbsrc vbsnk vbsrcf vbsnkf gatefilt
+xfilt vdda 0 rst rstb vbsrc vbsnk vbsrcf vbsnkf gatefilt
 xxref vdda 0 vbn vbp vcm xref xref ota_buf
 
 * DRIVER AND CELLS

@@ -88,12 +88,15 @@ xwip2 wib dly wia vdda sg13_hv_pmos w=2u l=0.4u ng=1          ; three in series
 xwip3 win enb wib vdda sg13_hv_pmos w=2u l=0.4u ng=1          ; three in series
 
 * DUMP OFF
-* Off from the later copy of the opening delay to the early clock edge, so dump is made
-* about 1 ns before the window breaks at both ends
-xdof1 doff ck vssa vssa sg13_hv_nmos w=0.5u l=0.45u ng=1      ; minimum logic size
+* Off from the later copy of the opening delay to the late clock edge that also closes the
+* window. Dump is made about 1 ns before the window opens, while the virtual ground is at
+* rest, but at the closing edge, where the virtual ground is still some 20 mV off xref, both
+* switches change together and the switch thresholds leave a short break, so no charge
+* passes between DUMP and the virtual ground.
+xdof1 doff ck1 vssa vssa sg13_hv_nmos w=0.5u l=0.45u ng=1     ; minimum logic size
 xdof2 doff dly1 vssa vssa sg13_hv_nmos w=0.5u l=0.45u ng=1    ; minimum logic size
 xdof3 doff enb vssa vssa sg13_hv_nmos w=0.5u l=0.45u ng=1     ; minimum logic size
-xdop1 doa ck vdda vdda sg13_hv_pmos w=2u l=0.4u ng=1          ; three in series
+xdop1 doa ck1 vdda vdda sg13_hv_pmos w=2u l=0.4u ng=1         ; three in series
 xdop2 dob dly1 doa vdda sg13_hv_pmos w=2u l=0.4u ng=1         ; three in series
 xdop3 doff enb dob vdda sg13_hv_pmos w=2u l=0.4u ng=1         ; three in series
 
