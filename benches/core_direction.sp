@@ -14,17 +14,18 @@ core charge moved into the virtual grounds per change of direction
 .param tflip={t0+1.5*tslot}
 
 * SUPPLY AND BIAS
-* The bias lines are held where the drain-regulating loops would put them: about 20 uA in
-* each cell at typical, vdp at 0.7 and vdn at 0.3 of VDDA.
+* The bias lines are held where iref and the drain-regulating loops put them at typical
+* (an operating point of the whole cell bias), about 20 uA in each cell with vdp at 0.68 and
+* vdn at 0.32 of VDDA. Their corner shifts move the unit charge by about 10%.
 vsup supply 0 {vdd}
 rsup supply vdda 1
-vbsrc vbsrcs 0 {vdd-1.06}
+vbsrc vbsrcs 0 {vdd-1.56}
 rbsrc vbsrcs vbsrc 10k
-vbsnk vbsnks 0 1.0
+vbsnk vbsnks 0 1.54
 rbsnk vbsnks vbsnk 10k
-vcasp vcasps 0 {0.7*vdd-1.26}
+vcasp vcasps 0 {0.68*vdd-1.30}
 rcasp vcasps vcasp 10k
-vcasn vcasns 0 {0.3*vdd+0.99}
+vcasn vcasns 0 {0.32*vdd+1.03}
 rcasn vcasns vcasn 10k
 vtrim trims 0 {vdd}
 rtrim trims trim3 1k
@@ -44,9 +45,11 @@ vin in 0 {vdd/2}
 rin in intn 10
 
 * WINDOW AND DUMP GATES
-vwsn wsns 0 pulse(0 {vdd} {t0+topen} {tedge} {tedge} {twin+1n-tedge} {2*tslot} {pulses})
+* As drv drives them: dump is made 1 ns before the window opens and returns with the edge
+* that closes it.
+vwsn wsns 0 pulse(0 {vdd} {t0+topen} {tedge} {tedge} {twin-tedge} {2*tslot} {pulses})
 rwsn wsns wsn 200
-vwsp wsps 0 pulse({vdd} 0 {t0+topen} {tedge} {tedge} {twin+1n-tedge} {2*tslot} {pulses})
+vwsp wsps 0 pulse({vdd} 0 {t0+topen} {tedge} {tedge} {twin-tedge} {2*tslot} {pulses})
 rwsp wsps wsp 200
 vdsp dsps 0 pulse(0 {vdd} {t0+topen+1n} {tedge} {tedge} {twin-1n-tedge} {2*tslot} {pulses})
 rdsp dsps dsp 200

@@ -56,7 +56,9 @@ vrstb rstbs 0 0
 rrstb rstbs rstb 1k
 vtrim3 trim3 0 {vdd}
 xiref vddcells 0 vbpcells vcm irefsense irefres vbsrc vbsnk refp refn iref
-xfilt vddcells 0 rst rstb vbsrc vbsnk vbsrcf vbsnkf gatefilt
+* The gate filters keep their bypass open, as between refreshes. With the bypass closed the
+* iref loop sees the filter capacitors directly and has more margin (96 to 109 degrees).
+xfilt vddcells 0 0 vddcells vbsrc vbsnk vbsrcf vbsnkf gatefilt
 xxref vddcells 0 vbncells vbpcells vcm xrefsense xref ota_buf
 xregp vddcells 0 vbpcells refp vdpsense vcasp regamp_src
 xregn vddcells 0 vbncells refn vdnsense vcasn regamp_snk

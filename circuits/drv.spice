@@ -153,8 +153,20 @@ xrsn rst refl vssa vssa sg13_hv_nmos w=1u l=0.45u ng=1        ; reset switch gat
 xrsp rst refl vdda vdda sg13_hv_pmos w=2u l=0.4u ng=1         ; reset switch gates, up to 40 fF
 xrsbn rstb rst vssa vssa sg13_hv_nmos w=1u l=0.45u ng=1       ; reset switch gates, up to 40 fF
 xrsbp rstb rst vdda vdda sg13_hv_pmos w=2u l=0.4u ng=1        ; reset switch gates, up to 40 fF
-xtrn trk trkl vssa vssa sg13_hv_nmos w=0.5u l=0.45u ng=1      ; minimum logic size
-xtrp trk trkl vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1         ; twice the NMOS, for equal edges
+xtrn trk trkd vssa vssa sg13_hv_nmos w=0.5u l=0.45u ng=1      ; minimum logic size
+xtrp trk trkd vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1         ; twice the NMOS, for equal edges
+
+* TRACK DELAY
+* TRACK rises on the clock edge that ends REFRESH. The hold capacitors still carry the last
+* held level then, and their charge reached the integrators while the follower and reset
+* switches were opening, which left 7 mV after a refresh from full scale. The hold now
+* closes about 4 ns later, through the same RC as the window delay.
+xtdan trka trkl vssa vssa sg13_hv_nmos w=0.5u l=0.45u ng=1     ; minimum logic size
+xtdap trka trkl vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1        ; twice the NMOS, for equal edges
+xtdr trka trkrc vssa rppd w=0.5u l=96u b=0                    ; 50 kOhm
+xtdc trkrc vssa cap_cmim w=9.3u l=9.3u                        ; 130 fF
+xtdbn trkd trkrc vssa vssa sg13_hv_nmos w=0.5u l=1u ng=1       ; long, to limit the current on the slow ramp
+xtdbp trkd trkrc vdda vdda sg13_hv_pmos w=1u l=1u ng=1
 xtrbn trkb trk vssa vssa sg13_hv_nmos w=0.5u l=0.45u ng=1     ; minimum logic size
 xtrbp trkb trk vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1        ; twice the NMOS, for equal edges
 

@@ -12,9 +12,9 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 # SIZES
 # w and l in um, one finger each unless ng says otherwise; check_sizes() holds this table to circuits/core.spice
 SIZES = {
-    "source": (12, 5, 1),          # xsrc1 to xsrcN and the dummies xsrcd1, xsrcd2
-    "sink": (2, 13, 1),            # xsnk1 to xsnkN and the dummies xsnkd1, xsnkd2
-    "xcasp": (8, 0.5, 1), "xswp": (6, 0.5, 1), "xsdp": (6, 0.5, 1),
+    "source": (5.4, 11.2, 1),          # xsrc1 to xsrcN and the dummies xsrcd1, xsrcd2
+    "sink": (0.9, 28, 1),          # xsnk1 to xsnkN and the dummies xsnkd1, xsnkd2
+    "xcasp": (8, 0.5, 1), "xswp": (10, 0.5, 1), "xsdp": (10, 0.5, 1),
     "xcasn": (4, 0.5, 1), "xswn": (2, 0.5, 1), "xsdn": (2, 0.5, 1),
     "select_p": (4, 0.5, 1), "select_n": (2, 0.5, 1),
     "reset_p": (8, 0.5, 1), "reset_n": (4, 0.5, 1),
@@ -22,7 +22,7 @@ SIZES = {
 }
 SOURCE_UNITS = 4
 SINK_UNITS = 16
-LEGS = [(2, 416, 1), (2, 208, 1), (2, 104, 1), (2, 52, 1)]   # xt0 to xt3
+LEGS = [(0.9, 896, 1), (0.9, 448, 1), (0.9, 224, 1), (0.9, 112, 1)]   # xt0 to xt3
 CINT_UNITS = 8                     # square cap_cmim units in each 8 pF capacitor
 CINT_SIDE = 25.81
 CINT_COLUMNS = 4
