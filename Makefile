@@ -51,7 +51,8 @@ crossings: rtl layout $(CROSS_RUNS)
 
 build/crossings/%.log:
 	@mkdir -p $(dir $@)
-	-signoff sim $(CROSS_CONFIG) $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) --samples 0 > $@ 2>&1
+	-signoff sim $(CROSS_CONFIG) $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) --samples 0 \
+		--out build/signoff/crossings.$* > $@ 2>&1
 
 # DIRECTION CHANGES ON THE DECODER'S SCHEDULE
 # Codes 1 and 2 alternate for 32 samples through the whole circuit; a record for the model.

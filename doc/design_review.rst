@@ -125,8 +125,10 @@ Second reading
      - The model gets its own error term per change of direction, taken
        from a mismatch run of many one-unit UP/DOWN trains on the
        decoder's schedule.
-     - not built yet: the model and that bench are listed in
-       signoff/pending
+     - direction bench in CI (30 single pulses from a refresh, rows
+       direction_residual and direction_residual_nominal) and
+       ``make direction-schedule`` on the decoder's schedule; the model and
+       its error term are not built yet (listed)
    * - B
      - Thermal noise and window jitter of each unit pulse add up until
        the next refresh. 15 ps rms of jitter alone gives about 0.45 mV
@@ -135,7 +137,9 @@ Second reading
      - Accumulated pulse noise and window jitter go into the budget and
        the model, and the clk pin gets a jitter and duty-cycle limit
        derived from the SNDR row.
-     - not built yet: listed in signoff/pending
+     - pulse_noise bench (row pulse_charge_noise) and the clk pin's duty
+       and jitter limits in the README; the model's draws are not built
+       yet (listed)
    * - C
      - Updown, trim and refresh rows ask for the extracted core, but the
        only configuration judges schematics.
@@ -143,19 +147,21 @@ Second reading
      - A configuration of kind analog for the drawn core runs updown,
        trim and refresh on its extracted netlist with the same limits,
        with DRC and LVS. The schematic rows stay in kind models.
-     - not built yet: the core layout and its configuration are listed
-       in signoff/pending
+     - ``layout/core.py`` draws the core, ``signoff/core.toml`` (kind
+       analog) runs DRC, LVS, a capacitance extraction and the row
+       direction_charge on it, and ``signoff/ishcidac.toml`` simulates the
+       extracted core in every bench
 
 Review of the first landing
 ---------------------------
 
-These findings came from rerunning the first cuts. The fixes of D, E, F
-and G and the redesign of the current cells (I, J, L, M, N, O) are the
-next step, and the cases that are still open are in signoff/pending.
+These findings came from rerunning the first cuts, and from two readings
+of the changed plan. Every figure below is from the schematic unless it
+says extracted, and comes from ``signoff sim`` of the bench named.
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 40 56
+   :widths: 4 34 62
 
    * - #
      - Case
@@ -163,37 +169,74 @@ next step, and the cases that are still open are in signoff/pending.
    * - D
      - Operating points of the current cells came from the transient
        fallback.
-     - The trim and loops benches read DC points (``rshunt=1e12`` and
-       nodesets), and the trim bench fails on a fallback. The updown,
-       refresh and staircase benches power up from zero with ``uic``,
-       because no DC point is found for them at slow_cold.
+     - The trim, loops, pulse_noise, updown and direction benches start
+       from DC points (``rshunt=1e12`` and nodesets), and no log of the
+       runs below holds 'Transient op started'. The refresh and staircase
+       benches power up from zero with ``uic``, which is a power-up and
+       not an operating point.
    * - E
-     - Nominal imbalance sits near code 6, not 8.
-     - Trim bench, which prints the chosen code (6 at typical); listed
-       as trim_centre.
+     - Nominal imbalance sat near code 6, not 8.
+     - iref's sink branch was rescaled with the new cells. The trim bench
+       picks code 8 at typical, slow_cold and fast_hot (0.003, 0.049 and
+       0.005%, rows imbalance_trimmed_nominal).
    * - F
-     - The iref loop misses 55 degrees.
-     - Loops bench, which now opens both drain-regulating loops and the
-       iref loop at a gate; the iref loop gives 55.1, 56.6 and 53.3
-       degrees, so row loop_pm is missed at fast_hot (listed).
+     - The iref loop missed 55 degrees.
+     - Loops bench: 71.0, 72.8 and 70.6 degrees with the gate filters in
+       their normal state, 96 to 109 degrees with their bypass closed.
+       Row loop_pm is met at every corner.
    * - G
-     - The buffer loops come from the closed-loop gain.
-     - Not fixed; listed as buffer_loop_port.
+     - The buffer loops came from the closed-loop gain.
+     - ota_buf's inverting input is a port, tied in the top netlist; the
+       loops bench opens both buffers and xref at that gate (84.3 and
+       80.2 degrees at typical).
    * - H
      - An adc_bridge with two thresholds clocks Icarus twice.
      - ``circuits/decoder_cosim.spice`` uses one threshold; the decoder
        and staircase benches check the pulse count of every sample.
-   * - I, J, K, L
-     - Charge per change of direction, pulse noise with iref, direction
-       bench run time, swing of the integrators.
-     - Not built; listed as direction_change_drift, pulse_noise_jitter
-       and current_cells_redesign.
+   * - I
+     - Charge moved at each change of direction, 8 to 15 times its
+       budget on the first cut.
+     - Direction bench (rows direction_residual and
+       direction_residual_nominal) and the drawn core's row
+       direction_charge in ``signoff/core.toml``. Both miss today and are
+       listed in signoff/pending with their figures and attempts.
+   * - J
+     - Pulse noise left out iref.
+     - pulse_noise bench, which runs .noise of both cells with iref, the
+       gate filters and the regulating amplifiers, and prints the part
+       common within a sample apart. 18.35 uV a pulse at typical against
+       16 uV (row pulse_charge_noise, listed).
+   * - K
+     - The direction bench on the decoder's schedule would take hours in
+       CI.
+     - CI runs 30 single pulses from a refresh (about 1.5 minutes a run).
+       ``make direction-schedule`` runs codes 1 and 2 alternating for 32
+       samples through the whole circuit, outside CI.
+   * - L
+     - Duty cycle and updown swing exceeded the headroom budget.
+     - The pin table gives 48 to 52% duty and 2 ps rms of low-phase
+       jitter. The integrator bench checks the loop at VCM +/- 0.9 V at
+       3.0 V and +/- 1.1 V at 3.6 V (88.0 dB, 21.5 MHz and 69.1 degrees
+       at fast_hot, the worst).
    * - M
-     - The first cut misses the updown row before any mismatch.
-     - Updown bench (-0.44 mV at typical with drv, no mismatch); row
-       updown_residual listed.
-   * - N, O
-     - Offset cancellation must sample Cs and Cint together and hold X
-       from a reference of its own.
-     - Not built; listed as offset_cancellation.
-
+     - The first cut missed the updown row before any mismatch, because
+       cascode sources behind open switches collapsed.
+     - The cascode now sits between the regulated drain and the window
+       and dump pair, so no cell node floats. The updown bench prints the
+       level of every cell node in every slot; each stays within 2.5 mV
+       between pulses. The residual without mismatch is still over 0.2 mV
+       at slow_cold and fast_hot (row updown_residual_nominal, listed).
+   * - N
+     - Shorting Cint during REFRESH would freeze the amplifier's noise on
+       the output.
+     - ota_int holds a 2 pF storage capacitor between X and its input and
+       is a follower during REFRESH, with Cint from X to the output. The
+       refresh bench forces 5 mV between the two amplifiers and reads the
+       two X nodes 30 uV apart after REFRESH (typical).
+   * - O
+     - Holding X from vcm would kick vcm by the integrators' common-mode
+       charge.
+     - Both X nodes and DUMP are held from xref, a third ota_buf. The
+       refresh bench preloads 100 mV of common mode, refreshes and
+       rebuilds -8 in one sample: vcm moves 0.42 mV at typical and xref
+       is 0.21 mV from its level when REFRESH ends.

@@ -15,6 +15,12 @@ Integrator amplifier
   inverts the amplifier. It was found by tracing the signal path before
   simulation and corrected.
 
+- The follower switch of the offset cancellation (1u NMOS and 2u PMOS at
+  0.5 um) left the REFRESH follower about 39 degrees and 43% overshoot,
+  because its resistance and Cs add a pole inside the loop. A 4u and 8u
+  gate at minimum length gives 55, 58 and 54 degrees at typical,
+  slow_cold and fast_hot (estimated from the closed-loop gain).
+
 Hold
 ----
 
@@ -69,6 +75,47 @@ Core and iref
   missed (-0.83 mV at typical). The fix belongs to the redesign of the
   current cells.
 
+- The regulating amplifiers of the first cut had no room at 3.0 V once
+  the drain references moved to 0.68 and 0.32 of VDDA (2.04 V and
+  0.96 V) for cascode headroom. Both are now three-mirror amplifiers with
+  the opposite input pair, at about 15 uA each.
+- With the 50 kHz gate filters the unit current took 29 us to come within
+  2% after a 1 us ramp (startup bench with the cells), because the sink
+  filter also charges the trim-leg gates through the iref diode. The
+  filter resistors are now shorted while REFRESH is high, which includes
+  reset, and the start-up takes 7.0 and 10.3 us at typical (1 us and
+  100 us ramps).
+- The staircase read 0.94% FS at typical, all of it in the last sample:
+  a refresh from -8 left 7 mV on the output. TRACK rose on the clock edge
+  that ends REFRESH, and the hold capacitors, still at the last held
+  level, pulled the integrator outputs while the follower and reset
+  switches were opening. drv now delays the hold by about 4 ns.
+- Updown without mismatch (schematic, slow_cold) is over the row. Every
+  UP train of 15 is about 0.35 mV larger than a DOWN train. The
+  attempts so far, each a run of benches/updown.sp:
+
+  1. Direction flip at a quarter of the idle slot instead of three
+     quarters: -0.25 mV at typical.
+  2. Keepers holding the window drains at xref while both selects are
+     off: -1.28 mV at typical.
+  3. Window and dump overlapping 1 ns at both edges: +0.004, +1.34 and
+     -0.53 mV at typical, slow_cold and fast_hot.
+  4. Dump returned by the same clock edge that closes the window, so the
+     switches leave a short break there: -0.96 mV at slow_cold, and
+     -0.195 mV at typical with the extracted core.
+
+  The suspected cause is the charge that the pair's common node keeps
+  from the virtual-ground excursion (about 20 mV) at the closing edge,
+  which depends on the integrator's output level and on push or pull.
+- The direction residual misses 5 uV a change (schematic): 4.7, 8.5 and
+  14.5 uV at typical, slow_cold and fast_hot with the overlap, 7.4 uV at
+  typical without it, and 3.1 to 33.6 uV over 16 mismatch samples. A
+  flip at a quarter slot gave 6.5 uV and window-drain keepers 1.4 uV
+  nominal but -30.7 uV on a mismatch sample.
+- The pulse noise misses 16 uV (typical): 19.8 uV at gm/I 2.65, 18.3 uV
+  at gm/I 2.2, and 18.4 uV with 0.3 V of rppd degeneration under each
+  unit (a hand netlist). The four source units carry most of it.
+
 Loops
 -----
 
@@ -82,6 +129,10 @@ Loops
   ordinary one with about 49 degrees. iref misses 55 degrees at every
   corner (52.4, 53.9 and 50.8 degrees), and the fix (more compensation and
   a reference apart from DUMP) is not made yet.
+
+- With the gate filters the iref loop has 71.0, 72.8 and 70.6 degrees,
+  because the filter resistors isolate the core's gate capacitance from
+  iref's dominant pole and the pass device's gm fell with the cells.
 
 Drivers
 -------
@@ -138,3 +189,31 @@ Benches
 - rshunt's 1 TOhm to ground at the virtual ground halved the DC feedback
   of the integrator bench, whose operating point came from 1 TOhm across
   Cint, and drove the output to the rail. That resistor is now 10 GOhm.
+- The updown residual of the first cut moved by 0.1 to 0.8 mV with the
+  step settings (gear, reltol=1e-4, trtol=20), so its figures were within
+  numerical noise. The updown and direction benches now use trap with
+  reltol=1e-5 and trtol=200, which agreed within about 4 uV a cycle with
+  a 0.5 ns maximum step and with gear at reltol=1e-5. Looser settings ran
+  in 30 to 50 s but were 0.1 to 0.8 mV off, so a run still takes about
+  3.5 minutes (listed).
+- With the clock held low through the supply ramp, the staircase and the
+  startup bench stopped at 1.4 to 1.5 V of VDDA with a timestep too small,
+  which xref alone caused. The staircase keeps the clock running from the
+  start, and the startup bench limits the step to 5 ns.
+
+Drawn core
+----------
+
+- LVS first failed because the schematic carried the ideal wire-estimate
+  capacitors and each 8 pF capacitor as one 73 um square, against eight
+  drawn units a side. The schematic now has the eight units and no wire
+  estimates.
+- The row direction_charge (extracted core alone, virtual grounds 5 mV
+  apart) misses 0.02 fC a side. With the window and dump overlapping at
+  both edges it read 0.51 fC at typical, with break before make at both
+  edges 0.077 fC (0.087 fC extracted), and with the timing of drv (make
+  before break at the opening, the closing edge shared) 0.25 to 0.37 fC
+  over the corners. During an overlap the two switches connect DUMP to
+  the selected virtual ground, so every pulse carries charge in
+  proportion to their difference.
+
