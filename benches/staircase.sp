@@ -3,15 +3,17 @@ whole-circuit staircase with the decoder in d_cosim
 * TIMING
 .param slot = {1/19.6608e6}
 .param ts = {32*slot}
-.param t0 = {200*slot}
+.param t0 = {500*slot}
 .param edge = 0.5n
 .param tstop = {t0 + 16*ts + 12*slot}
 .func tc(n) = {t0 + n*ts - 8*slot}
 
 * SUPPLIES
 * Both supplies ramp up in 1 us with rst_n low, and the run starts from zero without an
-* operating point. The circuit has about 9 us to start before the first sample. A clock held
-* low through the supply ramp left ngspice with a timestep too small near 1.4 V of VDDA.
+* operating point. The circuit has about 24 us before the first sample, because the sink
+* bias slews onto its gate filter during reset and comes within 0.1 mV only after about
+* 20 us. A clock held low through the supply ramp left ngspice with a timestep too small
+* near 1.4 V of VDDA, so the clock runs from the start.
 vvdda supa 0 pwl(0 0 1u {vdd})
 rsupa supa vdda 0.5
 vvddd supd 0 pwl(0 0 1u {vddd})
