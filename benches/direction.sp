@@ -61,10 +61,12 @@ xcbufn hn 0 cap_cmim w=3.2u l=3.2u
 * SIMULATION
 * The residual is a difference of charges about 1e-5 of those moved. Trapezoidal integration
 * keeps the charge that the cell currents carry, where gear's variable-step coefficients
-* drifted by about 20 uV a change in the direction testbench. The Newton tolerance is
-* tightened to reltol=1e-5, and trtol=200 keeps the truncation control where reltol=1e-4 and
-* trtol=20 put it. Looser steps moved one updown cycle by 0.1 to 0.8 mV.
-.option method=trap reltol=1e-5 trtol=200
+* drifted by about 20 uV a change in the direction testbench. The time step follows
+* reltol*trtol, and that product must stay at 2e-4 or below. At 2e-3 (reltol=1e-5, trtol=200)
+* one updown cycle at slow_cold read -0.59 mV and the direction residual at typical 7.4 uV,
+* against -0.05 mV and under 1 uV at 2e-4 and at 2e-5. A tighter Newton tolerance at the
+* same product (reltol=1e-6, trtol=2000) still read -0.30 mV.
+.option method=trap reltol=1e-5 trtol=20
 .tran 1n {65.5*tslot} 0 2n
 .save v(intp) v(intn)
 
