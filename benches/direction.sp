@@ -58,6 +58,16 @@ xhold vdda 0 trk trkb intp intn hp hn hold
 xcbufp hp 0 cap_cmim w=3.2u l=3.2u            ; 15 fF
 xcbufn hn 0 cap_cmim w=3.2u l=3.2u
 
+* OPERATING POINT GUESSES
+* Newton needs them on some mismatch samples, which otherwise fall back to a transient op.
+.nodeset v(vcm)={vdd/2} v(xref)={vdd/2} v(vgp)={vdd/2} v(vgn)={vdd/2} v(intp)={vdd/2}
++ v(intn)={vdd/2} v(irefres)={vdd/2} v(refp)={0.68*vdd} v(refn)={0.32*vdd} v(vdp)={0.68*vdd}
++ v(vdn)={0.32*vdd} v(vbsrc)={vdd-1.56} v(vbsrcf)={vdd-1.56} v(vbsnk)=1.54 v(vbsnkf)=1.54
++ v(vcasp)={0.68*vdd-1.30} v(vcasn)={0.32*vdd+1.03}
++ v(xdrv.clkl)={vdd} v(xdrv.clkh)=0 v(xdrv.upl)={vdd} v(xdrv.uph)=0 v(xdrv.dnl)={vdd}
++ v(xdrv.dnh)=0 v(xdrv.dirl)=0 v(xdrv.dirh)={vdd} v(xdrv.refl)=0 v(xdrv.refh)={vdd}
++ v(xdrv.trkl)=0 v(xdrv.trkh)={vdd}
+
 * SIMULATION
 * The residual is a difference of charges about 1e-5 of those moved. Trapezoidal integration
 * keeps the charge that the cell currents carry, where gear's variable-step coefficients
