@@ -68,8 +68,9 @@ First review
      - medium
      - Unit current is a fraction of VCM across rppd, so the step follows
        VDDA/(R C).
-     - staircase bench at every corner; the crossing runs are not done
-       yet (crossings in signoff/pending)
+     - staircase bench at every corner; the crossing runs are recorded in
+       doc/crossings.rst, and the staircase there is still to be rerun
+       (listed)
    * - 6
      - Output loads returned to a high-impedance VCM moved it by 0.41 V.
      - medium
@@ -197,9 +198,12 @@ says extracted, and comes from ``signoff sim`` of the bench named.
      - Charge moved at each change of direction, 8 to 15 times its
        budget on the first cut.
      - Direction bench (rows direction_residual and
-       direction_residual_nominal) and the drawn core's row
-       direction_charge in ``signoff/core.toml``. Both miss today and are
-       listed in signoff/pending with their figures and attempts.
+       direction_residual_nominal, extracted core). Without mismatch it
+       gives 1.97 uV a change at typical; over 16 samples at typical it
+       reaches 9.2 uV and one sample finds no DC point, so
+       direction_residual is listed. The drawn core's row direction_charge
+       in ``signoff/core.toml`` (virtual grounds 5 mV apart) misses with
+       0.25 to 0.37 fC a side and is listed.
    * - J
      - Pulse noise left out iref.
      - pulse_noise bench, which runs .noise of both cells with iref, the
@@ -224,8 +228,11 @@ says extracted, and comes from ``signoff sim`` of the bench named.
      - The cascode now sits between the regulated drain and the window
        and dump pair, so no cell node floats. The updown bench prints the
        level of every cell node in every slot; each stays within 2.5 mV
-       between pulses. The residual without mismatch is still over 0.2 mV
-       at slow_cold and fast_hot (row updown_residual_nominal, listed).
+       between pulses. Without mismatch the schematic core gives -0.118,
+       -0.163 and -0.181 mV at typical, slow_cold and fast_hot, and the
+       extracted core -0.243 mV at typical, so row
+       updown_residual_nominal is listed; 16 samples at typical spread
+       from -0.83 to +0.26 mV (extracted core).
    * - N
      - Shorting Cint during REFRESH would freeze the amplifier's noise on
        the output.

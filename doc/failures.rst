@@ -104,9 +104,17 @@ Core and iref
      switches leave a short break there: -0.96 mV at slow_cold, and
      -0.195 mV at typical with the extracted core.
 
-  The suspected cause is the charge that the pair's common node keeps
-  from the virtual-ground excursion (about 20 mV) at the closing edge,
-  which depends on the integrator's output level and on push or pull.
+  5. reltol*trtol cut from 2e-3 to 2e-4 in the updown and direction
+     benches: -0.118, -0.163 and -0.181 mV with the schematic core
+     (met), but -0.243, -0.179 and -0.396 mV with the extracted core.
+
+  Most of attempts 1 to 4 was step error of the simulator (attempt 5).
+  What remains is charge that the pair's common nodes keep from the
+  virtual-ground excursion (about 20 mV) at the closing edge: 30 fF added
+  on cp moved a cycle by -30 uV at slow_cold and on cn by +29 uV, and an
+  ammeter run put the whole UP and DOWN difference in the sink cell, whose
+  charge a pulse falls by about 47 aC over an UP train as intp rises. The
+  extracted core adds wiring on those nodes, which is why it misses.
 - The direction residual misses 5 uV a change (schematic): 4.7, 8.5 and
   14.5 uV at typical, slow_cold and fast_hot with the overlap, 7.4 uV at
   typical without it, and 3.1 to 33.6 uV over 16 mismatch samples. A

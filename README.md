@@ -3,13 +3,16 @@
 ishcidac is the audio DAC back end of a hearing and wearable chip on IHP SG13G2. It converts the 4-bit output of a second-order noise-shaping coder (OSR 32, 614.4 kHz) into a differential staircase by integrating unit current pulses. A pulse decoder turns each code change of k into k unit UP or DOWN pulses. One current source and one sink, both with drain-regulating amplifiers, steer those pulses onto two 8 pF integrating capacitors around class-AB amplifiers, and a held differential buffer drives the output. A unit moves the differential output by 100 mV (1.5 V full scale), and the target is 60 dB SNDR in a 9.6 kHz band.
 
 ```
- code[3:0] -> pulse_decoder -> drv ----------> core ------------------> ota_int x2 -> hold -> ota_buf x2 -> outp/outn
- clk, rst_n   (SV, VDDD)      level shift,    source, sink, trim,      with Cint      2 pF     followers
-                              RZ window,      window/dump switches     reset sw.      TG on
-                              direction       under two cascodes,                     TRACK
-                              select          P/N select, 2 x 8 pF
-                bias (amplifiers), iref (unit current, VCM/R), vcmgen, regamp_src, regamp_snk
+ code[3:0] -> pulse_decoder -> drv ----------> core (drawn) ----------> ota_int x2 ---> hold -> ota_buf x2 -> outp/outn
+ clk, rst_n   (SV, VDDD)      level shift,    source, sink, trim,      2 pF Cs, offset   2 pF     followers
+                              RZ window,      cascode, window/dump     cancelled in      TG on
+                              direction       pair, P/N select,        REFRESH           TRACK
+                              select          reset to xref, 2 x 8 pF
+   bias, vcmgen, iref (unit current, VCM/R), gatefilt (50 kHz on the main gates), regamp_src, regamp_snk,
+   xref (ota_buf follower of VCM: DUMP and the virtual grounds during REFRESH)
 ```
+
+The main devices of the source and sink run at gm/I near 2.2, fed through 50 kHz rppd and cap_cmim filters that are bypassed while REFRESH is high. A cascode sits between each regulated drain and its window and dump pair, so no cell node floats. During REFRESH each integrator amplifier is a follower and its virtual ground is held from xref, so its storage capacitor and Cint keep the same offset sample, and both virtual grounds come out of REFRESH at the same level.
 
 ## Results
 
@@ -46,13 +49,17 @@ bash .ci/run      # installs what the project uses, then runs the tests and sign
 make main         # the whole circuit at the typical corner, printing its figures
 ```
 
+Longer runs are make targets outside CI: `make crossings` (each block's shortest bench at the crossings of the ranges, `doc/crossings.rst`) and `make direction-schedule` (codes 1 and 2 alternating for 32 samples on the decoder's schedule). `make layout` draws the core into `build/layout/core.gds`.
+
 `make test` runs the unit tests (pytest), the Icarus decoder bench, `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. The CI run on a clean clone (8 cores, empty HOME) took 1269 s, most of it the three staircase runs (11 to 14 minutes each) and the 16 updown samples (about 4 minutes each).
 
 ## Sign-off
 
 The project needs the `signoff` command, which is installed on the machine and judges every row of the specification at each corner. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. `signoff/ishcidac.limits.toml` is the committed copy of the locked limits.
 
-`.option rshunt=1e12` in the configuration puts 1 TOhm from every node to ground (1.65 pA at mid-supply). It lets gmin stepping reach a DC point on the current cells. The whole circuit has no DC point in ngspice, so the staircase, refresh and updown benches ramp the supplies up from zero with `uic` and rst_n or REFRESH held, which is also a power-up of the circuit. The trim and loops benches use DC points.
+`.option rshunt=1e12` in the configuration puts 1 TOhm from every node to ground (1.65 pA at mid-supply). It lets gmin stepping reach a DC point on the current cells. The whole circuit has no DC point in ngspice, so the staircase and refresh benches ramp the supplies up from zero with `uic` and rst_n or REFRESH held, which is also a power-up of the circuit. The trim, loops, pulse_noise, updown and direction benches start from DC points, the last two with guesses for the mismatch samples.
+
+`signoff/core.toml` checks the drawn core alone (DRC, LVS, capacitance extraction and one row), and `signoff/ishcidac.toml` simulates that extracted core in every bench, so the figures of updown, trim, refresh and the staircase come from the extracted core with every other block on its schematic.
 
 ## Pins
 
@@ -74,9 +81,12 @@ The project needs the `signoff` command, which is installed on the machine and j
 |---|---|
 | `circuits/` | one leaf subcircuit a file; `ishcidac.spice` is the top netlist, `decoder_cosim.spice` runs the decoder in d_cosim behind the kit's buffers |
 | `rtl/pulse_decoder.sv` | the pulse decoder (`doc/decoder.rst`) |
+| `layout/core.py` | the drawn core, a klayout.db script (`doc/core.rst`); `layout/snapshot.py` renders its picture |
 | `benches/` | ngspice decks run by `signoff` |
 | `scripts/trim_search.py` | the documented trim search, a command bench (`doc/trim.rst`) |
-| `scripts/staircase.py` | figures of the whole-circuit staircase run |
+| `scripts/staircase.py`, `scripts/direction_schedule.py` | figures of the whole-circuit runs |
+| `signoff/` | the configurations (`ishcidac.toml` of kind models, `core.toml` of kind analog), the locked limits, the pending list and the crossing corners |
 | `tests/` | pytest tests of the measurement scripts, the Icarus decoder bench and the planted faults |
 | `doc/design_review.rst` | review findings of the plan and what covers each |
 | `doc/failures.rst` | design failures met, with cause and fix |
+| `doc/crossings.rst` | the crossing runs |
