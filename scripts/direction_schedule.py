@@ -1,15 +1,14 @@
 #!/usr/bin/env python3
 """Drift per change of direction with codes 1 and 2 alternating on the decoder's schedule."""
 
-import argparse
 import os
 import sys
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from staircase import (HOLD_READ_SLOT, SLOTS_PER_SAMPLE, StaircaseError, edges,  # noqa: E402
-                       expected_pulses, high_time, read_table)
+from staircase import (HOLD_READ_SLOT, StaircaseError, expected_pulses, high_time,  # noqa: E402
+                       run, strobes)
 
 
 def changes_before(codes):
@@ -25,15 +24,7 @@ def changes_before(codes):
 
 def measure(table, codes):
     time = table["time"]
-    logic_high = max(table["take"].max(), table["up"].max())
-    if logic_high <= 0.3:
-        raise StaircaseError("the decoder outputs never went high")
-    threshold = logic_high / 2
-    take_falls = edges(time, table["take"], threshold, rising=False)
-    if len(take_falls) < len(codes):
-        raise StaircaseError(f"{len(take_falls)} TAKE strobes for {len(codes)} samples")
-    take_falls = take_falls[:len(codes)]
-    slot = np.median(np.diff(take_falls)) / SLOTS_PER_SAMPLE
+    threshold, take_falls, slot = strobes(table, len(codes))
 
     # one pulse a sample after the rebuild
     starts = np.concatenate(([time[0]], take_falls[:-1]))
@@ -60,21 +51,8 @@ def measure(table, codes):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--codes", required=True, help="comma-separated codes after reset")
-    parser.add_argument("--file", default="direction_schedule.dat")
-    args = parser.parse_args(argv)
-    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.file)
-    try:
-        codes = [int(code) for code in args.codes.split(",")]
-        figures = measure(read_table(path), codes)
-    except (StaircaseError, ValueError) as error:
-        print(f"direction_schedule: {error}", file=sys.stderr)
-        return 1
-    print(f"drift_per_change_uv = {figures['drift_per_change_uv']:.6g}")
-    print(f"unit_step_mv = {figures['unit_step_mv']:.6g}")
-    print(f"changes = {figures['changes']}")
-    return 0
+    return run(argv, __doc__, "direction_schedule.dat", measure,
+               ("drift_per_change_uv", "unit_step_mv", "changes"))
 
 
 if __name__ == "__main__":

@@ -73,20 +73,26 @@ def expected_pulses(codes):
     return plan
 
 
-def measure(table, codes):
-    time = table["time"]
+def strobes(table, count):
+    """Logic threshold, the TAKE falls that end the first count samples, and the slot length."""
     logic_high = max(table["take"].max(), table["up"].max())
     if logic_high <= 0.3:
         raise StaircaseError("the decoder outputs never went high")
     threshold = logic_high / 2
-
-    take_falls = edges(time, table["take"], threshold, rising=False)
-    if len(take_falls) < len(codes):
-        raise StaircaseError(f"{len(take_falls)} TAKE strobes for {len(codes)} samples")
-    take_falls = take_falls[:len(codes)]
+    take_falls = edges(table["time"], table["take"], threshold, rising=False)
+    if len(take_falls) < count:
+        raise StaircaseError(f"{len(take_falls)} TAKE strobes for {count} samples")
+    take_falls = take_falls[:count]
     slot = np.median(np.diff(take_falls)) / SLOTS_PER_SAMPLE
-    if len(take_falls) > 1 and np.ptp(np.diff(take_falls)) > 0.01 * slot:
+    # a quarter slot, well above the time step of a run and far below a missing slot
+    if len(take_falls) > 1 and np.ptp(np.diff(take_falls)) > 0.25 * slot:
         raise StaircaseError("TAKE strobes are not one sample apart")
+    return threshold, take_falls, slot
+
+
+def measure(table, codes):
+    time = table["time"]
+    threshold, take_falls, slot = strobes(table, len(codes))
 
     # pulses and refresh of every sample
     # A train holds UP or DN high over consecutive slots, so pulses are counted in slots of
@@ -137,21 +143,26 @@ def measure(table, codes):
             "power_mw": mean_power * 1e3, "held_v": held}
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+def run(argv, description, default_file, measure_codes, names):
+    """Command line of a whole-circuit run: read the waveform file, print the named figures."""
+    parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--codes", required=True, help="comma-separated codes after reset")
-    parser.add_argument("--file", default="staircase.dat")
+    parser.add_argument("--file", default=default_file)
     args = parser.parse_args(argv)
     path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.file)
     try:
         codes = [int(code) for code in args.codes.split(",")]
-        figures = measure(read_table(path), codes)
+        figures = measure_codes(read_table(path), codes)
     except (StaircaseError, ValueError) as error:
-        print(f"staircase: {error}", file=sys.stderr)
+        print(f"{parser.prog}: {error}", file=sys.stderr)
         return 1
-    for name in ("error_pct_fs", "unit_step_mv", "power_mw"):
+    for name in names:
         print(f"{name} = {figures[name]:.6g}")
     return 0
+
+
+def main(argv=None):
+    return run(argv, __doc__, "staircase.dat", measure, ("error_pct_fs", "unit_step_mv", "power_mw"))
 
 
 if __name__ == "__main__":
