@@ -158,7 +158,21 @@ foreach loop 1 2 3 4
   if crossover > 0
     meas ac phase find gain_ph at=$&crossover
   end
-  if low < -999 or lowphase < -999 or crossover < 0 or phase < -999
+  if low < -999 or lowphase < -999
+    echo "$name: the loop gain at 1 kHz was not read"
+    quit 1
+  end
+
+  * A loop whose gain is below unity at 1 kHz does not regulate, as when the amplifier has
+  * latched against a rail, so it counts as no margin at all.
+  if crossover < 0 and low < 0
+    echo "$name: no unity-gain crossing, $&low dB at 1 kHz, counted as 0 deg"
+    echo "$figure = 0"
+    echo "pm_deg = 0"
+    destroy all
+    continue
+  end
+  if crossover < 0 or phase < -999
     echo "$name: no unity-gain crossing, $&low dB at 1 kHz"
     quit 1
   end
