@@ -16,29 +16,32 @@ The main devices of the source and sink run at gm/I near 2.2, fed through 50 kHz
 
 ## Results
 
-The whole circuit runs on transistors with the decoder in Icarus through d_cosim. Every figure below comes from the CI run `signoff run signoff/ishcidac.toml` on the schematic (no layout is drawn yet). Corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, 0 C) and fast_hot (ff, 3.6 V, 85 C). Rows that are not met, and parts that are not built, are listed in `signoff/pending`, which CI prints.
+The whole circuit runs on transistors with the decoder in Icarus through d_cosim. Every figure below comes from the CI run `signoff run signoff/ishcidac.toml` on a clean clone of commit 0b85f1b (34 minutes on 8 cores, empty HOME). The core is simulated from its extracted layout (capacitance only) and every other block from its schematic, so the updown, trim, refresh and staircase figures are on the extracted core. Corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, 0 C) and fast_hot (ff, 3.6 V, 85 C). Rows that are not met, and parts that are not built, are listed in `signoff/pending`, which CI prints.
 
 | row | limit | typical | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| updown_residual | <= 0.2 mV, 16 samples | -0.44 (nominal); -5.27 to +4.32 signed, 0.25 to 5.27 in magnitude (samples) | -0.11 (nominal) | -0.28 (nominal) | missed, pending (first-cut cells, finding M) |
-| imbalance_trimmed | <= 0.2 % , 16 samples | 0.002 to 0.087 (samples); 0.002 at code 6 (nominal) | 0.089 at code 6 (nominal) | 0.055 at code 6 (nominal) | met on the schematic; nominal sits at code 6, not 8 (pending trim_centre) |
-| integrator_gain | >= 60 dB | 95.0 | 96.2 | 91.9 | met |
-| integrator_ugb | >= 10 MHz | 18.3 | 14.9 | 22.3 | met |
-| integrator_pm | >= 55 deg | 72.1 | 73.5 | 70.8 | met |
-| refresh_residual | <= 1 mV | 0.00004 | 0.00002 | 0.00003 | met (no mismatch, schematic) |
-| staircase_error | <= 0.5 % FS | 0.023 | 0.038 | 0.022 | met |
-| unit_step_typical | 97 to 103 mV | 100.39 | (71.8) | (149.6) | met; the other corners are shown, not judged |
-| power | <= 2.5 mW | 1.81 | (1.26) | (2.74) | met at typical, the only corner of the row |
-| loop_pm, iref loop | >= 55 deg | 55.1 | 56.6 | 53.3 | missed at fast_hot, pending (finding F) |
-| loop_pm, drain-regulating loops | >= 55 deg | 82.8 to 83.4 | 83.8 to 84.0 | 81.7 to 82.8 | met |
-| loop_pm, output buffers | >= 55 deg | 84.3 to 85.8 | 84.9 to 86.8 | 83.9 to 85.0 | met (from the closed-loop gain, finding G) |
-| startup, ramp 1 us / 100 us | <= 20 us | 5.95 / 6.34 | 7.20 / 6.01 | 4.80 / 6.63 | met |
-| logic_bench | 0 failures | 0 | | | met by the Icarus decoder bench against its own reference (the model is not built) |
-| logic_reset | 0 unknown bits | 0 | | | met |
-| sndr, sndr_stretch, model_unit_step | >= 60 dB, >= 66 dB, <= 2 % | not run | not run | not run | pending, model not built |
-| flow_setup, flow_hold, flow_violations | >= 0 ns, 0 | not run | | | pending, flow script not built |
+| updown_residual | <= 0.2 mV, 16 samples | -0.83 to +0.26 (15 samples; sample 7 finds no DC point) | | | missed, pending |
+| updown_residual_nominal | <= 0.2 mV | 0.243 | 0.179 | 0.396 | missed, pending (the schematic core gave 0.118, 0.163, 0.181) |
+| imbalance_trimmed | <= 0.2 %, 16 samples | 0.004 to 0.097 | | | met |
+| imbalance_trimmed_nominal | <= 0.2 % | 0.004 (code 8) | 0.043 (code 8) | 0.011 (code 8) | met |
+| integrator_gain | >= 60 dB | 94.1 | 94.7 | 91.3 | met (schematic) |
+| integrator_ugb | >= 10 MHz | 17.8 | 14.5 | 21.6 | met (schematic) |
+| integrator_pm | >= 55 deg | 72.3 | 73.5 | 71.1 | met (schematic) |
+| refresh_residual | <= 1 mV | 0.0001 | 0.0008 | 0.0001 | met |
+| staircase_error | <= 0.5 % FS | 0.029 | 0.019 | 0.010 | met |
+| unit_step_typical | 97 to 103 mV | 100.54 | | | met |
+| power | <= 2.5 mW | 2.26 | | | met |
+| loop_pm, worst loop (iref) | >= 55 deg | 68.6 | 70.5 | 68.2 | met |
+| startup, ramp 1 us / 100 us | <= 20 us | 11.7 / 11.5 | 14.2 / 12.3 | 10.1 / 11.1 | met |
+| direction_residual | <= 5 uV, 16 samples | -9.2 to +2.3 (15 samples; sample 7 finds no DC point) | | | missed, pending |
+| direction_residual_nominal | <= 5 uV | 1.97 | 0.71 | 1.78 | met |
+| pulse_charge_noise | <= 16 uV, estimate from .noise | 18.6 | 17.0 | 20.8 | missed, pending (schematic) |
+| core direction_charge (signoff/core.toml) | <= 0.02 fC | 0.25 to 0.37 over the corners | | | missed, pending (extracted core alone) |
+| logic_bench, logic_reset | 0 | 0, 0 | | | met |
+| sndr, sndr_stretch, model_unit_step | | not run | | | pending, model not built |
+| flow_setup, flow_hold, flow_violations | | not run | | | pending, flow script not built |
 
-Samples are fixed-seed mismatch draws, which signoff runs at the typical corner. The updown bench prints the signed residual, and its magnitude is judged. The figures in brackets are printed by the staircase bench but not judged, because the row names the typical corner only. The nominal figures of the two sampled rows come from the project's rows updown_residual_nominal and imbalance_trimmed_nominal, which run the same benches without mismatch at every corner. The fault of `tests/faults/refresh_counter.patch` (an off-by-one in the 256-sample refresh counter) is caught by the logic bench.
+Samples are fixed-seed mismatch draws at the typical corner. The nominal rows are the project's own, and run the sampled benches without mismatch at every corner. In that CI run the planted inverted-pair fault made the loops bench stop instead of fail; the commit after it counts a latched loop as no margin. `tests/faults/refresh_counter.patch` is caught by the logic bench and `tests/faults/capacitor_via.patch` by LVS of the drawn core.
 
 ## Running it
 
@@ -51,7 +54,7 @@ make main         # the whole circuit at the typical corner, printing its figure
 
 Longer runs are make targets outside CI: `make crossings` (each block's shortest bench at the crossings of the ranges, `doc/crossings.rst`) and `make direction-schedule` (codes 1 and 2 alternating for 32 samples on the decoder's schedule). `make layout` draws the core into `build/layout/core.gds`.
 
-`make test` runs the unit tests (pytest), the Icarus decoder bench, `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. The CI run on a clean clone (8 cores, empty HOME) took 1269 s, most of it the three staircase runs (11 to 14 minutes each) and the 16 updown samples (about 4 minutes each).
+`make test` runs the unit tests (pytest), the Icarus decoder bench, `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. The CI run on a clean clone (8 cores, empty HOME) took about 34 minutes, most of it the three staircase runs (20 to 25 minutes each), the 19 updown runs (about 6 minutes each) and the 19 direction runs (about 3.3 minutes each).
 
 ## Sign-off
 
