@@ -97,8 +97,9 @@ First review
      - medium
      - Updown and trim drive consecutive pulse slots into drv, core and
        the integrators only. The trim search uses operating points.
-     - CI time recorded in the README; the updown bench still takes about
-       4 minutes a run, against 90 s (updown_run_time in signoff/pending)
+     - CI time recorded in the README (about 34 minutes on 8 cores); an
+       updown run takes about 6 minutes and a direction run about
+       3.3 minutes, against 90 s (updown_run_time in signoff/pending)
    * - 10
      - Quantization noise was understated.
      - low

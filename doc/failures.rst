@@ -127,6 +127,11 @@ Core and iref
 Loops
 -----
 
+- The planted inverted input pair of regamp_src latched the source drain
+  loop, whose gain then stayed 130 dB below unity, and the loops bench
+  stopped without a figure, so signoff saw no row go from pass to fail.
+  The bench now counts a loop below unity at 1 kHz as no margin (0 deg).
+
 - With the buffers and the current cells in one deck, Newton, gmin
   stepping and source stepping all failed, and the transient fallback left
   vcm at 58 mV with the cells latched. Each group now has its own supply
