@@ -16,6 +16,13 @@ xcsnk vbsnkf vssa cap_cmim w=81.6u l=81.6u
 xbsrc vbsrc rstb vbsrcf vdda sg13_hv_pmos w=1u l=0.5u ng=1   ; about 10 kOhm, against 89 kOhm of the iref diode
 xbsnk vbsnk rst vbsnkf vssa sg13_hv_nmos w=1u l=0.5u ng=1
 
+* CHARGE COMPENSATION
+* Each bypass switch leaves its channel charge on the filter capacitor when REFRESH ends,
+* which stepped the gates by about 0.1 mV and decayed with the filter's 3 us through every
+* updown run. A half-size dummy on the filtered side, driven in antiphase, takes it back.
+xdsrc vbsrcf rst vbsrcf vdda sg13_hv_pmos w=0.5u l=0.5u ng=1   ; half of xbsrc
+xdsnk vbsnkf rstb vbsnkf vssa sg13_hv_nmos w=0.5u l=0.5u ng=1  ; half of xbsnk
+
 * WIRE ESTIMATES
 cw1 vbsrcf vssa 10f   ; wire estimate
 cw2 vbsnkf vssa 10f   ; wire estimate

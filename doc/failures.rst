@@ -109,12 +109,42 @@ Core and iref
      (met), but -0.243, -0.179 and -0.396 mV with the extracted core.
 
   Most of attempts 1 to 4 was step error of the simulator (attempt 5).
-  What remains is charge that the pair's common nodes keep from the
-  virtual-ground excursion (about 20 mV) at the closing edge: 30 fF added
-  on cp moved a cycle by -30 uV at slow_cold and on cn by +29 uV, and an
-  ammeter run put the whole UP and DOWN difference in the sink cell, whose
-  charge a pulse falls by about 47 aC over an UP train as intp rises. The
-  extracted core adds wiring on those nodes, which is why it misses.
+  The extracted wiring on the pair's common nodes is only 3.8 fF (cp) and
+  1.7 fF (cn), so it did not explain the gap to the schematic either. The
+  next runs each read the charge that every cell put on each side in
+  every train (extracted core, typical, waveforms of the updown deck):
+
+  6. The source cell gave 0.015% more charge in the DOWN train than in
+     the UP train before it, and the gap shrank from cycle to cycle, so the
+     cell currents were still settling. The bypass switches of the gate
+     filters leave their channel charge on the 10 pF filter capacitors
+     when REFRESH ends: the gates stepped by +97 uV (source) and -148 uV
+     (sink) and decayed with the filter's 3 us. With the bypass switches
+     removed the residual read -0.070 mV at typical (from -0.243 mV).
+     Half-size dummy switches on the filtered side, driven in antiphase,
+     leave -4 and -38 uV, and the updown residual without mismatch reads
+     -0.107, -0.104 and -0.160 mV at typical, slow_cold and fast_hot with
+     the extracted core (met). The dummies are in the design.
+  7. Under mismatch the spread stayed: with the bypass switches removed,
+     samples 5, 6 and 10 read +0.50, -1.05 and +0.001 mV. Runs of sample 6
+     with mismatch taken off groups of devices put about 1.3 mV on the
+     select switches, about 1.0 mV on the window and dump switches and
+     0.25 mV on the two ota_int (mismatch on them alone). Select switches
+     two and four times wider moved samples 6 and 5 to +0.47 and -0.57 mV,
+     and +0.50 and -0.53 mV. The charge each pulse leaves depends on how
+     the window switch's channel charge and the edge currents split
+     between the dump path and the selected path, and the select's
+     resistance sets that split. Not kept.
+  8. 200 fF on each window drain, so that the split is set by capacitance
+     rather than by the select's resistance, gave +0.34 and -0.57 mV on
+     samples 6 and 5. Not kept. A PMOS window and dump pair of 6 um with
+     selects twice as wide gave -0.40 mV on sample 5, and sample 6 stopped
+     with a time step too small.
+
+  The row under mismatch is open. Every change so far moved single
+  samples by about 1 mV in either direction without narrowing the
+  spread, so the path-dependent charge of the switches, about 1e-4 of
+  a pulse, has to come down by about five times.
 - The direction residual misses 5 uV a change (schematic): 4.7, 8.5 and
   14.5 uV at typical, slow_cold and fast_hot with the overlap, 7.4 uV at
   typical without it, and 3.1 to 33.6 uV over 16 mismatch samples. A
