@@ -229,11 +229,13 @@ says extracted, and comes from ``signoff sim`` of the bench named.
      - The cascode now sits between the regulated drain and the window
        and dump pair, so no cell node floats. The updown bench prints the
        level of every cell node in every slot; each stays within 2.5 mV
-       between pulses. Without mismatch the schematic core gives -0.118,
-       -0.163 and -0.181 mV at typical, slow_cold and fast_hot, and the
-       extracted core -0.243 mV at typical, so row
-       updown_residual_nominal is listed; 16 samples at typical spread
-       from -0.83 to +0.26 mV (extracted core).
+       between pulses. The rest of the nominal miss was the charge that
+       the gate filters' bypass switches left when REFRESH ended, now
+       taken back by half-size dummies: without mismatch the extracted
+       core reads -0.107, -0.104 and -0.160 mV at typical, slow_cold and
+       fast_hot (row updown_residual_nominal, met). Under mismatch the
+       samples still spread by about +/-0.8 mV, so row updown_residual
+       stays listed (Design failures, Core and iref).
    * - N
      - Shorting Cint during REFRESH would freeze the amplifier's noise on
        the output.

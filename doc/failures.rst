@@ -125,26 +125,28 @@ Core and iref
      leave -4 and -38 uV, and the updown residual without mismatch reads
      -0.107, -0.104 and -0.160 mV at typical, slow_cold and fast_hot with
      the extracted core (met). The dummies are in the design.
-  7. Under mismatch the spread stayed: with the bypass switches removed,
-     samples 5, 6 and 10 read +0.50, -1.05 and +0.001 mV. Runs of sample 6
-     with mismatch taken off groups of devices put about 1.3 mV on the
-     select switches, about 1.0 mV on the window and dump switches and
-     0.25 mV on the two ota_int (mismatch on them alone). Select switches
-     two and four times wider moved samples 6 and 5 to +0.47 and -0.57 mV,
-     and +0.50 and -0.53 mV. The charge each pulse leaves depends on how
-     the window switch's channel charge and the edge currents split
-     between the dump path and the selected path, and the select's
-     resistance sets that split. Not kept.
-  8. 200 fF on each window drain, so that the split is set by capacitance
-     rather than by the select's resistance, gave +0.34 and -0.57 mV on
-     samples 6 and 5. Not kept. A PMOS window and dump pair of 6 um with
-     selects twice as wide gave -0.40 mV on sample 5, and sample 6 stopped
-     with a time step too small.
+  7. Under mismatch the dummies moved samples 6 and 5 from +0.26 and
+     -0.80 mV to +0.41 and -0.59 mV. Select switches two and four times
+     wider gave +0.47 and +0.50 mV on sample 6 and -0.57 and -0.53 mV on
+     sample 5, so the select resistance is not what spreads them. Not kept.
+  8. 200 fF on each window drain gave +0.34 and -0.57 mV on samples 6 and
+     5, and a PMOS window and dump pair of 6 um with selects twice as wide
+     -0.40 mV on sample 5 (sample 6 stopped with a time step too small).
+     Not kept.
+  9. Half-size dummy switches on each window drain, driven by the dump
+     gate so that the window's channel charge is taken back where it is
+     released, gave +0.38 and -0.74 mV on samples 6 and 5 and -0.146 mV
+     without mismatch. Not kept.
 
-  The row under mismatch is open. Every change so far moved single
-  samples by about 1 mV in either direction without narrowing the
-  spread, so the path-dependent charge of the switches, about 1e-4 of
-  a pulse, has to come down by about five times.
+  Attempts 7 to 9 kept the mismatch draws of every device (a resized
+  device keeps its draw, and added devices sat in a cell instantiated
+  last). Runs that removed devices or set mm_ok=0 on a group draw every
+  later device anew in ngspice, so they are other samples and are not
+  used here. Adding 90 fF on cn, which cancels most of the nominal
+  residual (-0.243 to -0.029 mV before the dummies), moved sample 10 from
+  -0.83 to -0.90 mV. The row under mismatch stays open: none of the
+  changes moved a sample by more than about 0.2 mV, so the spread of
+  about +/-0.8 mV comes from a mechanism not yet found.
 - The direction residual misses 5 uV a change (schematic): 4.7, 8.5 and
   14.5 uV at typical, slow_cold and fast_hot with the overlap, 7.4 uV at
   typical without it, and 3.1 to 33.6 uV over 16 mismatch samples. A
