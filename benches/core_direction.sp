@@ -2,14 +2,15 @@ core charge moved into the virtual grounds per change of direction
 
 * SLOT TIMING
 * Single pulses alternate in direction, each in its own slot, and the select flips in the idle
-* slot between them. The window opens in the clock-low half of its slot, the dump switch
-* overlaps it by 1 ns at both ends (make before break), and the selects break 2 ns before
-* they make.
+* slot between them. The window opens in the clock-low half of its slot, dump turns off
+* shortly after it opens and returns with the edge that closes it, and the selects break
+* 2 ns before they make.
 .param tslot=50.86n
 .param tedge=0.5n
 .param t0={2*tslot}
 .param topen=27n
 .param twin=21n
+.param toverlap=0.3n
 .param pulses=16
 .param tflip={t0+1.5*tslot}
 
@@ -45,15 +46,15 @@ vin in 0 {vdd/2}
 rin in intn 10
 
 * WINDOW AND DUMP GATES
-* As drv drives them: dump is made 1 ns before the window opens and returns with the edge
-* that closes it.
+* As drv drives them: dump turns off 0.15 to 0.35 ns after the window opens and returns
+* with the edge that closes it.
 vwsn wsns 0 pulse(0 {vdd} {t0+topen} {tedge} {tedge} {twin-tedge} {2*tslot} {pulses})
 rwsn wsns wsn 200
 vwsp wsps 0 pulse({vdd} 0 {t0+topen} {tedge} {tedge} {twin-tedge} {2*tslot} {pulses})
 rwsp wsps wsp 200
-vdsp dsps 0 pulse(0 {vdd} {t0+topen+1n} {tedge} {tedge} {twin-1n-tedge} {2*tslot} {pulses})
+vdsp dsps 0 pulse(0 {vdd} {t0+topen+toverlap} {tedge} {tedge} {twin-toverlap-tedge} {2*tslot} {pulses})
 rdsp dsps dsp 200
-vdsn dsns 0 pulse({vdd} 0 {t0+topen+1n} {tedge} {tedge} {twin-1n-tedge} {2*tslot} {pulses})
+vdsn dsns 0 pulse({vdd} 0 {t0+topen+toverlap} {tedge} {tedge} {twin-toverlap-tedge} {2*tslot} {pulses})
 rdsn dsns dsn 200
 
 * DIRECTION SELECT

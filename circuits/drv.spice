@@ -57,11 +57,11 @@ xcdel rc vssa cap_cmim w=9.3u l=9.3u                        ; 130 fF
 xdlyn dly rc vssa vssa sg13_hv_nmos w=0.5u l=1u ng=1        ; long, to limit the current on the slow ramp
 xdlyp dly rc vdda vdda sg13_hv_pmos w=1u l=1u ng=1             ; long, as its NMOS
 
-* Copy of the delay 1 ns late, which turns dump off after the window is on
-xdl1an dlya dly vssa vssa sg13_hv_nmos w=0.5u l=2u ng=1       ; long channel, about 0.5 ns a stage
-xdl1ap dlya dly vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1       ; long channel, about 0.5 ns a stage
-xdl1bn dly1 dlya vssa vssa sg13_hv_nmos w=0.5u l=2u ng=1      ; long channel, about 0.5 ns a stage
-xdl1bp dly1 dlya vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1      ; long channel, about 0.5 ns a stage
+* Copy of the delay two fast stages late, which turns dump off just after the window is on
+xdl1an dlya dly vssa vssa sg13_hv_nmos w=0.5u l=0.45u ng=1    ; minimum logic size
+xdl1ap dlya dly vdda vdda sg13_hv_pmos w=0.5u l=0.4u ng=1     ; minimum logic size
+xdl1bn dly1 dlya vssa vssa sg13_hv_nmos w=0.5u l=0.45u ng=1   ; minimum logic size
+xdl1bp dly1 dlya vdda vdda sg13_hv_pmos w=0.5u l=0.4u ng=1    ; minimum logic size
 
 * PULSE ENABLE
 * up or dn, delayed by three slow stages so that the end of a train, which follows the
@@ -89,10 +89,11 @@ xwip3 win enb wib vdda sg13_hv_pmos w=2u l=0.4u ng=1          ; three in series
 
 * DUMP OFF
 * Off from the later copy of the opening delay to the late clock edge that also closes the
-* window. Dump is made about 1 ns before the window opens, while the virtual ground is at
-* rest, but at the closing edge, where the virtual ground is still some 20 mV off xref, both
-* switches change together and the switch thresholds leave a short break, so no charge
-* passes between DUMP and the virtual ground.
+* window. Dump stays on 0.15 to 0.35 ns into the window (sink and source), so the common
+* nodes never float. The overlap must stay that short, because the virtual ground still
+* carries about 2 mV of the last pulse when the next window opens, and through the 1.6 ns of
+* the first cut DUMP passed a charge that differs between the two integrators (0.6 mV of
+* updown residual on a mismatch sample). At the closing edge both switches change together.
 xdof1 doff ck1 vssa vssa sg13_hv_nmos w=0.5u l=0.45u ng=1     ; minimum logic size
 xdof2 doff dly1 vssa vssa sg13_hv_nmos w=0.5u l=0.45u ng=1    ; minimum logic size
 xdof3 doff enb vssa vssa sg13_hv_nmos w=0.5u l=0.45u ng=1     ; minimum logic size

@@ -18,7 +18,7 @@ xlodr vbsrc mirror vssa vssa sg13_hv_nmos w=2u l=2u ng=1
 * REFERENCE BRANCH
 * The pass device is one source unit, so its gate is the source bias. VCM over R sets the unit current.
 xpass res vbsrc vdda vdda sg13_hv_pmos w=5.4u l=11.2u ng=1     ; copy of a source unit
-xrset res vssa vssa rppd w=1u l=1310u b=0                    ; 341 kOhm for 4.8 uA at 3.3 V, sets the 100 mV unit with drv's window
+xrset res vssa vssa rppd w=1u l=1385u b=0                    ; 361 kOhm for 4.5 uA at 3.3 V, sets the 100 mV unit with drv's window
 xcc vbsrc vdda cap_cmim w=52u l=52u                          ; 4 pF, dominant pole of the loop
 
 * SINK BRANCH

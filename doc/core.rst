@@ -51,13 +51,13 @@ From ``signoff run signoff/core.toml`` on the work tree:
    * - extraction
      - capacitance only, about 1.1 pF of wiring
    * - direction_charge, at most 0.02 fC a side
-     - 0.25 to 0.37 fC over the three corners, extracted (missed, listed)
+     - 0.099 to 0.103 fC over the three corners, extracted (missed, listed)
    * - fault ``tests/faults/capacitor_via.patch``
      - caught by LVS
 
 The row drives the core alone from bench sources with the two virtual
 grounds held 5 mV apart and DUMP between them, flips the select in an idle
 slot between 16 single pulses, and divides the net charge by the number of
-changes. Its figure comes mostly from the make-before-break overlap at the
-opening edge, during which DUMP and the selected virtual ground are
+changes. Its figure comes mostly from the 0.3 ns make-before-break overlap
+at the opening edge, during which DUMP and the selected virtual ground are
 connected through both switches (Design failures, section Drawn core).

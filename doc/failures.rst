@@ -138,15 +138,24 @@ Core and iref
      released, gave +0.38 and -0.74 mV on samples 6 and 5 and -0.146 mV
      without mismatch. Not kept.
 
-  Attempts 7 to 9 kept the mismatch draws of every device (a resized
+  10. The dump switch stayed on for 1.5 to 1.8 ns after the window opened
+      (make before break, two long-channel stages in drv). The virtual
+      ground still carries about 2 mV of the last pulse at that point, so
+      through both switches DUMP passed a charge that follows each
+      integrator's tail, and the two integrators differ under mismatch.
+      With minimum-length stages the overlap is 0.15 ns (sink) and 0.33 ns
+      (source), and samples 6 and 5 read -0.069 and -0.110 mV, the nominal
+      run -0.052 mV. The overlap had also taken 5.7% of the unit charge,
+      so iref's set resistor grew from 341 to 361 kOhm (unit step 100.36 mV
+      at typical). Kept.
+
+  Attempts 7 to 10 kept the mismatch draws of every device (a resized
   device keeps its draw, and added devices sat in a cell instantiated
   last). Runs that removed devices or set mm_ok=0 on a group draw every
   later device anew in ngspice, so they are other samples and are not
   used here. Adding 90 fF on cn, which cancels most of the nominal
   residual (-0.243 to -0.029 mV before the dummies), moved sample 10 from
-  -0.83 to -0.90 mV. The row under mismatch stays open: none of the
-  changes moved a sample by more than about 0.2 mV, so the spread of
-  about +/-0.8 mV comes from a mechanism not yet found.
+  -0.83 to -0.90 mV.
 - The direction residual misses 5 uV a change (schematic): 4.7, 8.5 and
   14.5 uV at typical, slow_cold and fast_hot with the overlap, 7.4 uV at
   typical without it, and 3.1 to 33.6 uV over 16 mismatch samples. A
@@ -260,5 +269,7 @@ Drawn core
   before break at the opening, the closing edge shared) 0.25 to 0.37 fC
   over the corners. During an overlap the two switches connect DUMP to
   the selected virtual ground, so every pulse carries charge in
-  proportion to their difference.
+  proportion to their difference. With drv's overlap at the opening cut
+  from about 1.6 ns to 0.15 to 0.35 ns (the bench now opens with 0.3 ns)
+  the row reads 0.099 to 0.103 fC over the corners, still missed.
 
