@@ -76,6 +76,10 @@ xcbufn hn 0 cap_cmim w=3.2u l=3.2u
 * one updown cycle at slow_cold read -0.59 mV and the direction residual at typical 7.4 uV,
 * against -0.05 mV and under 1 uV at 2e-4 and at 2e-5. A tighter Newton tolerance at the
 * same product (reltol=1e-6, trtol=2000) still read -0.30 mV.
+* Nearly every time point lies on a clock or window edge, where the step is set by device and
+* wiring charges below chgtol (1e-14 C), so the run time follows chgtol. At 2e-14 and 1e-13
+* the residual moved by 0.5 and 1.0 uV. Note that it also moves by up to 0.35 uV when only the
+* linear solver or the first time step is changed, which is its numerical spread here.
 .option method=trap reltol=1e-5 trtol=20
 .tran 1n {65.5*tslot} 0 2n
 .save v(intp) v(intn)
