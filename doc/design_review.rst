@@ -27,8 +27,8 @@ First review
      - One return-to-zero window per cell for both directions. A static
        direction select pair after the cell, set in slot 0 and held.
        Dump is the complement of the window, make before break.
-     - updown bench (row updown_residual, 16 mismatch samples), missed
-       today (finding M); the Icarus decoder bench ``tests/logic`` checks
+     - updown bench (row updown_residual, 16 mismatch samples), met
+       with the extracted core (finding M); the Icarus decoder bench ``tests/logic`` checks
        that DIR is stable in every slot with a pulse and that UP and DN
        are never high together
    * - 2
@@ -234,8 +234,10 @@ says extracted, and comes from ``signoff sim`` of the bench named.
        taken back by half-size dummies: without mismatch the extracted
        core reads -0.107, -0.104 and -0.160 mV at typical, slow_cold and
        fast_hot (row updown_residual_nominal, met). Under mismatch the
-       samples still spread by about +/-0.8 mV, so row updown_residual
-       stays listed (Design failures, Core and iref).
+       make-before-break overlap at the window opening passed a charge
+       from DUMP that followed each integrator's tail; cut from 1.6 ns
+       to 0.15 to 0.35 ns, it leaves -0.157 to +0.012 mV over the 16
+       samples (row updown_residual, met; Design failures, Core and iref).
    * - N
      - Shorting Cint during REFRESH would freeze the amplifier's noise on
        the output.

@@ -147,7 +147,9 @@ Core and iref
       (source), and samples 6 and 5 read -0.069 and -0.110 mV, the nominal
       run -0.052 mV. The overlap had also taken 5.7% of the unit charge,
       so iref's set resistor grew from 341 to 361 kOhm (unit step 100.36 mV
-      at typical). Kept.
+      at typical). Kept. Over the 16 mismatch samples at typical the
+      residual now reads -0.157 to +0.012 mV (``signoff sim`` of the
+      updown bench, extracted core), and the row is met.
 
   Attempts 7 to 10 kept the mismatch draws of every device (a resized
   device keeps its draw, and added devices sat in a cell instantiated
@@ -250,6 +252,17 @@ Benches
   a 0.5 ns maximum step and with gear at reltol=1e-5. Looser settings ran
   in 30 to 50 s but were 0.1 to 0.8 mV off, so a run still takes about
   3.5 minutes (listed).
+- An updown run takes about 6.5 minutes and a direction run about
+  3.7 minutes on one thread, against 90 s. About 85% of the time points
+  lie on the four edges of every slot, where the step is set by device
+  and wiring charges below chgtol (1e-14 C), and 81% of the time is
+  device evaluation. chgtol 2e-14 saved a fifth of the points but moved
+  the updown residual by 0.05 mV, chgtol 1e-13 halved them and moved the
+  unit step by 0.065 mV, and KLU saved 7% but moved sample 5 by 0.052 mV
+  (typical, before the overlap fix). Changing only the linear solver or
+  the first time step moved the updown residual by 0.01 to 0.05 mV and
+  the direction residual by 0.03 to 0.34 uV, which is the numerical
+  spread of one run at these settings. The settings are unchanged.
 - With the clock held low through the supply ramp, the staircase and the
   startup bench stopped at 1.4 to 1.5 V of VDDA with a timestep too small,
   which xref alone caused. The staircase keeps the clock running from the
