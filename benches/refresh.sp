@@ -75,8 +75,9 @@ xcbufn hn 0 cap_cmim w=3.2u l=3.2u
 
 * SIMULATION
 * trtol of 20 instead of 7 loosens the step control at the many logic edges, as in the
-* updown testbench.
-.option trtol=20
+* updown testbench. Gear stopped with a time step too small during the first UP train at
+* ff, 3.6 V, 85 C with the wcs passives, and trapezoidal integration runs through it.
+.option trtol=20 method=trap
 .tran 1n {(pu+77)*tslot} 0 2n uic
 .save v(intp) v(intn) v(vgp) v(vgn) v(vcm) v(xref)
 

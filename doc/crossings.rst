@@ -38,15 +38,12 @@ locked limits.
 Results
 -------
 
-The figures below come from one ``make crossings`` run on the schematic
-of every block except the core, which was extracted, at the revision that
-first delayed the hold behind REFRESH. Three things changed after that run
-and are not in it: the staircase power-up grew from 10 us to 25 us, iref's
-set resistor grew by 5.6% (unit step 105.6 to about 100 mV at typical), and
-the updown and direction benches got the tighter step control (reltol 1e-5
-with trtol 20 instead of 200), which moved one updown cycle at slow_cold
-from -0.59 to -0.05 mV. The updown and direction figures here therefore
-carry that step error.
+The figures below come from one ``make crossings`` run on the schematic of
+every block except the core, which was extracted, at the revision that cut
+drv's make-before-break overlap at the window opening (commit 8968875 and
+its successors, with the refresh bench on trapezoidal integration). The
+refresh run at fast_slow_passives was repeated after that change to the
+bench.
 
 .. list-table::
    :header-rows: 1
@@ -56,11 +53,11 @@ carry that step error.
      - fast_hot_low
      - slow_fast_passives
      - fast_slow_passives
-   * - integrator gain_db (>= 60)
-     - 99.9
-     - 92.6
-     - 97.5
-     - 93.4
+   * - integrator gain_db (>= 60), at 0 V and at the swing
+     - 99.9, 91.1
+     - 92.6, 89.2
+     - 97.5, 92.7
+     - 93.4, 89.8
    * - integrator ugb_mhz (>= 10)
      - 16.6
      - 17.1
@@ -72,37 +69,37 @@ carry that step error.
      - 71.8, 67.8
      - 73.2, 71.3
    * - loops pm_deg, worst loop (>= 55)
-     - 75.7 (iref)
-     - 73.8 (iref)
-     - 71.6 (iref)
-     - 71.8 (iref)
+     - 71.2 (iref)
+     - 69.2 (iref)
+     - 66.7 (iref)
+     - 67.0 (iref)
    * - startup settle_us, 1 us / 100 us ramp (<= 20)
-     - 13.9 / 12.2
-     - 12.8 / 11.9
-     - 10.6 / 11.0
-     - 12.9 / 12.3
+     - 14.5 / 12.3
+     - 13.4 / 12.0
+     - 11.2 / 11.1
+     - 13.4 / 12.4
    * - trim code, imbalance_pct (<= 0.2)
-     - 9, 0.005
-     - 8, 0.089
-     - 8, 0.073
-     - 8, 0.045
+     - 9, 0.057
+     - 8, 0.048
+     - 8, 0.058
+     - 8, 0.063
    * - refresh residual_mv (<= 1), vcm move in the rebuild (< 3 mV)
      - 0.0006, 0.37
      - 0.0003, 0.42
      - 0.00002, 0.46
-     - 0.0005, 0.37
-   * - updown residual_mv (<= 0.2), step error above
-     - 0.224
-     - 0.195
-     - 0.495
-     - 0.216
-   * - direction residual_uv (<= 5), step error above
-     - 0.93
-     - 0.76
-     - 0.87
-     - 3.74
-   * - staircase error_pct_fs (<= 0.5)
-     - 1.63
+     - 0.0004, 0.36
+   * - updown residual_mv (<= 0.2), unit step mV
+     - 0.022, 89.9
+     - 0.062, 91.0
+     - 0.043, 115.5
+     - 0.068, 87.8
+   * - direction residual_uv (<= 5), largest single change
+     - 1.13, 3.9
+     - 0.17, 1.8
+     - 0.90, 2.6
+     - 0.74, 3.5
+   * - staircase error_pct_fs (<= 0.5), power mW (<= 2.5)
+     - 0.025, 2.16
      - stopped
      - not run
      - not run
@@ -110,14 +107,18 @@ carry that step error.
 Notes
 -----
 
-- Every block kept working at every crossing. Loops, integrator, startup,
-  trim and refresh meet their rows with margin.
-- The staircase at slow_hot missed with the 10 us power-up, for the cause
-  found at the typical corner in the same revision (the sink bias was
-  still settling, see Design failures, section Core and iref). The run at
-  fast_hot_low was stopped when that was found, and neither has been
-  rerun with the longer power-up. Both are listed in signoff/pending.
-- At slow_hot the trim search picks code 9 rather than 8 (0.005%
+- Every block kept working at every crossing, and every row that was
+  measured is met. The unit_step_typical row holds at the typical corner
+  alone, so signoff marks the staircase run at slow_hot as a miss of that
+  row (89.8 mV) and make records the run as an error.
+- The staircase at fast_hot_low stopped at 48.5 us with a time step too
+  small on vdda, in the last samples of the run. The run of the revision
+  before the overlap change went through (0.014% FS, 2.21 mW), so the
+  faster dump-off stages of drv are the suspect. It is listed in
+  signoff/pending.
+- The refresh bench stopped the same way at fast_slow_passives under gear,
+  during the first UP train. With trapezoidal integration, which the bench
+  now uses, it reads 0.0004 mV there and 0.0001 to 0.0007 mV at the three
+  corners of CI.
+- At slow_hot the trim search picks code 9 rather than 8 (0.057%
   imbalance), which is still inside the trim range.
-- The updown figures over 0.2 mV come from the looser step control and are
-  listed with the staircase until the crossings are rerun.
