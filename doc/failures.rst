@@ -149,7 +149,10 @@ Core and iref
       so iref's set resistor grew from 341 to 361 kOhm (unit step 100.36 mV
       at typical). Kept. Over the 16 mismatch samples at typical the
       residual now reads -0.157 to +0.012 mV (``signoff sim`` of the
-      updown bench, extracted core), and the row is met.
+      updown bench, extracted core), and the row is met. Since this
+      change the whole-circuit staircase stops with a time step too small
+      on vdda (typical at 32.6 us, and the fast_hot_low crossing), as does
+      the decoder-schedule run at typical; the cause is not found yet.
 
   Attempts 7 to 10 kept the mismatch draws of every device (a resized
   device keeps its draw, and added devices sat in a cell instantiated

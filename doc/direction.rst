@@ -1,0 +1,103 @@
+Direction changes and pulse noise
+=================================
+
+A change of direction moves the source from one virtual ground to the
+other and the sink the other way. Any charge that a cell node carries
+across the change, and the charge of the select switches, lands on the
+output once per change with one sign. The pulse noise of the cells adds
+to every pulse. Both enter the noise budget of the SNDR row, and the model
+will take them from the runs below.
+
+Direction bench
+---------------
+
+``benches/direction.sp`` drives 30 single pulses from a refresh through
+drv, the extracted core and both integrators, alternating in direction,
+with the select flipped in the idle slot after each pulse. The UP and DOWN
+pulse charges cancel in the difference of the first and last readings,
+which leaves the charge that the 29 changes moved. The bench prints it per
+change (rows direction_residual over 16 mismatch samples and
+direction_residual_nominal at every corner, 5 uV a change).
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - typical
+     - slow_cold
+     - fast_hot
+   * - without mismatch, uV a change
+     - 2.01
+     - 0.61
+     - 1.85
+   * - 16 mismatch samples, uV a change
+     - -4.08 to +2.29
+     -
+     -
+
+The figures come from the CI run of commit 83317e5 named in the README (extracted core). The step control of
+the bench leaves a numerical spread of 0.03 to 0.34 uV a run (Design
+failures, section Benches).
+
+Decoder schedule
+----------------
+
+``make direction-schedule`` runs the whole circuit with the decoder in
+d_cosim on codes 1 and 2 alternating for 32 samples, which makes 30
+changes of direction, and fits the held output to an offset, a unit step
+and a drift per change. It runs with the staircase's step control
+(gear, reltol 1e-3), which is about 30 times looser than that of the
+direction bench, so its drift figure carries step error and is a check of
+sign and size for the model, not a measurement at the microvolt level.
+
+.. list-table::
+   :header-rows: 1
+
+   * - revision
+     - typical
+     - slow_cold
+     - fast_hot
+   * - before the overlap change (2c62b3c), uV a change
+     - 17.9
+     - 2.8
+     - 6.0
+   * - after it (83317e5), uV a change
+     - stopped at 62 us, time step too small
+     - 41.2
+     - -7.7
+   * - unit step after it, mV
+     -
+     - 72.8
+     - 139.4
+
+The run at typical on the present revision stopped with a time step too
+small on vdda, as the staircase does at typical and at the fast_hot_low
+crossing (doc/crossings.rst). Both are whole-circuit runs from a supply ramp with
+the faster dump-off stages of drv, and both are listed in signoff/pending.
+
+Pulse noise
+-----------
+
+``benches/pulse_noise.sp`` holds the window of an UP pulse open and runs
+.noise on both cells with iref, the gate filters and the drain-regulating
+amplifiers. Each cell's output current noise into a virtual ground is
+weighted by the window (21 ns), integrated from 100 Hz to 10 GHz and
+referred to the differential output on 8 pF. The part below the sample
+rate (614.4 kHz) is common to the pulses of one sample and is printed apart.
+It is an estimate at the operating point of an open window, not a periodic
+noise analysis.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (schematic, estimate)
+     - typical
+     - slow_cold
+     - fast_hot
+   * - charge noise of one pulse, uV (budget 16)
+     - 18.3 (5.7 common)
+     - 16.8 (5.0 common)
+     - 20.5 (6.7 common)
+
+The four source units carry most of it. The row is missed and listed, with
+its three recorded attempts in Design failures.

@@ -16,32 +16,32 @@ The main devices of the source and sink run at gm/I near 2.2, fed through 50 kHz
 
 ## Results
 
-The whole circuit runs on transistors with the decoder in Icarus through d_cosim. Every figure below comes from the CI run `signoff run signoff/ishcidac.toml` on a clean clone of commit 0b85f1b (34 minutes on 8 cores, empty HOME). The core is simulated from its extracted layout (capacitance only) and every other block from its schematic, so the updown, trim, refresh and staircase figures are on the extracted core. Corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, 0 C) and fast_hot (ff, 3.6 V, 85 C). Rows that are not met, and parts that are not built, are listed in `signoff/pending`, which CI prints.
+The whole circuit runs on transistors with the decoder in Icarus through d_cosim. The figures below come from the CI run `signoff run signoff/ishcidac.toml` on a clean clone of commit 83317e5 (8 cores, empty HOME), which was stopped once the staircase at typical had failed. The core is simulated from its extracted layout (capacitance only) and every other block from its schematic, so the updown, trim, refresh, direction and staircase figures are on the extracted core. Corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, 0 C) and fast_hot (ff, 3.6 V, 85 C). Rows that are not met, and parts that are not built, are listed in `signoff/pending`, which CI prints.
 
 | row | limit | typical | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| updown_residual | <= 0.2 mV, 16 samples | -0.83 to +0.26 (15 samples; sample 7 finds no DC point) | | | missed, pending |
-| updown_residual_nominal | <= 0.2 mV | 0.243 | 0.179 | 0.396 | missed, pending (the schematic core gave 0.118, 0.163, 0.181) |
-| imbalance_trimmed | <= 0.2 %, 16 samples | 0.004 to 0.097 | | | met |
-| imbalance_trimmed_nominal | <= 0.2 % | 0.004 (code 8) | 0.043 (code 8) | 0.011 (code 8) | met |
+| updown_residual | <= 0.2 mV, 16 samples | -0.157 to +0.012 | | | met |
+| updown_residual_nominal | <= 0.2 mV | 0.053 | 0.008 | 0.121 | met |
+| imbalance_trimmed | <= 0.2 %, 16 samples | 0.014 to 0.095 | | | met |
+| imbalance_trimmed_nominal | <= 0.2 % | 0.011 (code 8) | 0.038 (code 8) | 0.026 (code 8) | met |
 | integrator_gain | >= 60 dB | 94.1 | 94.7 | 91.3 | met (schematic) |
 | integrator_ugb | >= 10 MHz | 17.8 | 14.5 | 21.6 | met (schematic) |
 | integrator_pm | >= 55 deg | 72.3 | 73.5 | 71.1 | met (schematic) |
-| refresh_residual | <= 1 mV | 0.0001 | 0.0008 | 0.0001 | met |
-| staircase_error | <= 0.5 % FS | 0.029 | 0.019 | 0.010 | met |
-| unit_step_typical | 97 to 103 mV | 100.54 | | | met |
-| power | <= 2.5 mW | 2.26 | | | met |
-| loop_pm, worst loop (iref) | >= 55 deg | 68.6 | 70.5 | 68.2 | met |
-| startup, ramp 1 us / 100 us | <= 20 us | 11.7 / 11.5 | 14.2 / 12.3 | 10.1 / 11.1 | met |
-| direction_residual | <= 5 uV, 16 samples | -9.2 to +2.3 (15 samples; sample 7 finds no DC point) | | | missed, pending |
-| direction_residual_nominal | <= 5 uV | 1.97 | 0.71 | 1.78 | met |
-| pulse_charge_noise | <= 16 uV, estimate from .noise | 18.6 | 17.0 | 20.8 | missed, pending (schematic) |
-| core direction_charge (signoff/core.toml) | <= 0.02 fC | 0.25 to 0.37 over the corners | | | missed, pending (extracted core alone) |
+| refresh_residual | <= 1 mV | 0.0001 | 0.0007 | 0.0001 | met |
+| staircase_error | <= 0.5 % FS | stopped (time step too small at 32.6 us) | not read | not read | missed, pending |
+| unit_step_typical | 97 to 103 mV | stopped | | | missed, pending (100.36 mV in the updown bench) |
+| power | <= 2.5 mW | stopped | | | missed, pending |
+| loop_pm, worst loop (iref) | >= 55 deg | 66.0 | 68.0 | 65.6 | met |
+| startup, ramp 1 us / 100 us | <= 20 us | 12.0 / 11.6 | 14.5 / 12.3 | 10.4 / 11.1 | met |
+| direction_residual | <= 5 uV, 16 samples | -4.08 to +2.29 | | | met |
+| direction_residual_nominal | <= 5 uV | 2.01 | 0.61 | 1.85 | met |
+| pulse_charge_noise | <= 16 uV, estimate from .noise | 18.3 | 16.8 | 20.5 | missed, pending (schematic) |
+| core direction_charge (signoff/core.toml) | <= 0.02 fC | 0.099 to 0.103 over the corners | | | missed, pending (extracted core alone) |
 | logic_bench, logic_reset | 0 | 0, 0 | | | met |
 | sndr, sndr_stretch, model_unit_step | | not run | | | pending, model not built |
 | flow_setup, flow_hold, flow_violations | | not run | | | pending, flow script not built |
 
-Samples are fixed-seed mismatch draws at the typical corner. The nominal rows are the project's own, and run the sampled benches without mismatch at every corner. In that CI run the planted inverted-pair fault made the loops bench stop instead of fail; the commit after it counts a latched loop as no margin. `tests/faults/refresh_counter.patch` is caught by the logic bench and `tests/faults/capacitor_via.patch` by LVS of the drawn core.
+Samples are fixed-seed mismatch draws at the typical corner. The nominal rows are the project's own, and run the sampled benches without mismatch at every corner. The staircase, unit step and power rows were met on the revision before the change to drv's dump-off stages (CI of commit 0b85f1b: 0.029, 0.019 and 0.010 % FS, 100.54 mV, 2.26 mW); since that change the whole-circuit runs stop with a time step too small, which is listed. The direction and pulse-noise runs and the decoder-schedule run are described in `doc/direction.rst`. `tests/faults/refresh_counter.patch` is caught by the logic bench, `tests/faults/regamp_inverted_pair.patch` by the loops bench and `tests/faults/capacitor_via.patch` by LVS of the drawn core.
 
 ## Running it
 
@@ -54,7 +54,7 @@ make main         # the whole circuit at the typical corner, printing its figure
 
 Longer runs are make targets outside CI: `make crossings` (each block's shortest bench at the crossings of the ranges, `doc/crossings.rst`) and `make direction-schedule` (codes 1 and 2 alternating for 32 samples on the decoder's schedule). `make layout` draws the core into `build/layout/core.gds`.
 
-`make test` runs the unit tests (pytest), the Icarus decoder bench, `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. The CI run on a clean clone (8 cores, empty HOME) took about 34 minutes, most of it the three staircase runs (20 to 25 minutes each), the 19 updown runs (about 6 minutes each) and the 19 direction runs (about 3.3 minutes each).
+`make test` runs the unit tests (pytest), the Icarus decoder bench, `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. The last CI run that went through on a clean clone (commit f9be9fe, 8 cores, empty HOME) took about 38 minutes, most of it the three staircase runs (20 to 25 minutes each), the 19 updown runs (about 6.5 minutes each) and the 19 direction runs (about 3.7 minutes each).
 
 ## Sign-off
 
@@ -93,3 +93,4 @@ The project needs the `signoff` command, which is installed on the machine and j
 | `doc/design_review.rst` | review findings of the plan and what covers each |
 | `doc/failures.rst` | design failures met, with cause and fix |
 | `doc/crossings.rst` | the crossing runs |
+| `doc/direction.rst` | direction changes, the decoder-schedule run and pulse noise |
