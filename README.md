@@ -28,7 +28,7 @@ The whole circuit runs on transistors with the decoder in Icarus through d_cosim
 | integrator_ugb | >= 10 MHz | 17.8 | 14.5 | 21.6 | met (schematic) |
 | integrator_pm | >= 55 deg | 72.3 | 73.5 | 71.1 | met (schematic) |
 | refresh_residual | <= 1 mV | 0.0001 | 0.0007 | 0.0001 | met |
-| staircase_error | <= 0.5 % FS | stopped (time step too small at 32.6 us) | not read | not read | missed, pending |
+| staircase_error | <= 0.5 % FS | stopped (time step too small at 32.6 us) | 0.153 | 0.034 | missed, pending (slow_cold and fast_hot from the CI run of 00ffdb2) |
 | unit_step_typical | 97 to 103 mV | stopped | | | missed, pending (100.36 mV in the updown bench) |
 | power | <= 2.5 mW | stopped | | | missed, pending |
 | loop_pm, worst loop (iref) | >= 55 deg | 66.0 | 68.0 | 65.6 | met |
@@ -54,7 +54,7 @@ make main         # the whole circuit at the typical corner, printing its figure
 
 Longer runs are make targets outside CI: `make crossings` (each block's shortest bench at the crossings of the ranges, `doc/crossings.rst`) and `make direction-schedule` (codes 1 and 2 alternating for 32 samples on the decoder's schedule). `make layout` draws the core into `build/layout/core.gds`.
 
-`make test` runs the unit tests (pytest), the Icarus decoder bench, `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. The last CI run that went through on a clean clone (commit f9be9fe, 8 cores, empty HOME) took about 38 minutes, most of it the three staircase runs (20 to 25 minutes each), the 19 updown runs (about 6.5 minutes each) and the 19 direction runs (about 3.7 minutes each).
+`make test` runs the unit tests (pytest), the Icarus decoder bench, `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. The CI run on a clean clone of commit 00ffdb2 (8 cores, empty HOME) passed with SIGNOFF OPEN on both configurations in 35 minutes, most of it the three staircase runs (20 to 25 minutes each), the 19 updown runs (about 6.5 minutes each) and the 19 direction runs (about 3.7 minutes each).
 
 ## Sign-off
 
