@@ -91,9 +91,10 @@ xwip3 win enb wib vdda sg13_hv_pmos w=2u l=0.4u ng=1          ; three in series
 * Off from the later copy of the opening delay to the late clock edge that also closes the
 * window. Dump stays on 0.15 to 0.35 ns into the window (sink and source), so the common
 * nodes never float. The overlap must stay that short, because the virtual ground still
-* carries about 2 mV of the last pulse when the next window opens, and through the 1.6 ns of
-* the first cut DUMP passed a charge that differs between the two integrators (0.6 mV of
-* updown residual on a mismatch sample). At the closing edge both switches change together.
+* carries about 2 mV of the last pulse when the next window opens, and through the 1.6 ns it
+* had before, DUMP passed a charge that differs between the two integrators (0.6 mV of updown
+* residual on a mismatch sample). At the closing edge both switches change on the same clock
+* edge, and the unequal driver chains leave a 60 ps break (source) and 0.1 ns of overlap (sink).
 xdof1 doff ck1 vssa vssa sg13_hv_nmos w=0.5u l=0.45u ng=1     ; minimum logic size
 xdof2 doff dly1 vssa vssa sg13_hv_nmos w=0.5u l=0.45u ng=1    ; minimum logic size
 xdof3 doff enb vssa vssa sg13_hv_nmos w=0.5u l=0.45u ng=1     ; minimum logic size
