@@ -15,9 +15,7 @@ whole circuit on the decoder schedule with codes 1 and 2 alternating
 * 20 us. A clock held low through the supply ramp left ngspice with a timestep too small
 * near 1.4 V of VDDA, so the clock runs from the start.
 vvdda supa 0 pwl(0 0 1u {vdd})
-rsupa supa vdda 0.5
 vvddd supd 0 pwl(0 0 1u {vddd})
-rsupd supd vddd 0.5
 
 * CLOCK, RESET AND CODES
 * The clock rises at every slot start. The decoder starts slot 0 on the third rising edge
@@ -25,39 +23,20 @@ rsupd supd vddd 0.5
 * the sample before the one that registers it, and the first one is present through reset.
 * Code 1 is registered in even samples and code 2 in odd ones.
 vclk clksrc 0 pulse(0 {vddd} 0 {edge} {edge} {slot/2 - edge} {slot})
-rclk clksrc clk 50
 vrst rstsrc 0 pwl(0 0 {t0 - 2.5*slot} 0 {t0 - 2.5*slot + edge} {vddd})
-rrst rstsrc rst_n 1k
 vcode0 codesrc0 0 pulse({vddd} 0 {tc(1)} {edge} {edge} {ts - edge} {2*ts})
 vcode1 codesrc1 0 pulse(0 {vddd} {tc(1)} {edge} {edge} {ts - edge} {2*ts})
 vcode2 codesrc2 0 0
 vcode3 codesrc3 0 0
-rcode0 codesrc0 code0 1k
-rcode1 codesrc1 code1 1k
-rcode2 codesrc2 code2 1k
-rcode3 codesrc3 code3 1k
 
-* TRIM AT MID CODE
-vtrimhi trimhi 0 {vdd}
-rtrim3 trimhi trim3 10k
-rtrim2 trim2 0 10k
-rtrim1 trim1 0 10k
-rtrim0 trim0 0 10k
-
-* DAC AND ITS LOAD
-xdac vdda 0 vddd 0 clk rst_n code0 code1 code2 code3 trim0 trim1 trim2 trim3 take outp outn vcm
-+ ishcidac
-rload outp outn 40k
-cloadp outp 0 10p
-cloadn outn 0 10p
-ctake take 0 20f
-
-.include circuits/ishcidac.spice
-.include circuits/decoder_cosim.spice
+* BOARD, PADS AND LOAD
+.include benches/board.spice
 
 * RUN
 * reltol is relaxed to 1e-3 here and trtol of the XSPICE bridges kept at 7 (xtrtol below),
 * which cut the run time by three. The 0.5% row is 7.5 mV, far above either error.
+* Gear stays, because trapezoidal integration adds a drift with time that reads as -127 uV a
+* change at typical (Design failures, Whole circuit).
 .option reltol=1e-3
 .tran 0.5n {tstop} 0 10n uic
 .save v(take) v(xdac.up) v(xdac.dn) v(xdac.refresh) v(outp) v(outn) v(vdda) v(vddd)

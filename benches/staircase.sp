@@ -15,18 +15,14 @@ whole-circuit staircase with the decoder in d_cosim
 * 20 us. A clock held low through the supply ramp left ngspice with a timestep too small
 * near 1.4 V of VDDA, so the clock runs from the start.
 vvdda supa 0 pwl(0 0 1u {vdd})
-rsupa supa vdda 0.5
 vvddd supd 0 pwl(0 0 1u {vddd})
-rsupd supd vddd 0.5
 
 * CLOCK, RESET AND CODES
 * The clock rises at every slot start. The decoder starts slot 0 on the third rising edge
 * after rst_n rises, which puts the first sample at t0. Each code is applied in slot 24 of
 * the sample before the one that registers it, and the first one is present through reset.
 vclk clksrc 0 pulse(0 {vddd} 0 {edge} {edge} {slot/2 - edge} {slot})
-rclk clksrc clk 50
 vrst rstsrc 0 pwl(0 0 {t0 - 2.5*slot} 0 {t0 - 2.5*slot + edge} {vddd})
-rrst rstsrc rst_n 1k
 vcode0 codesrc0 0 pwl(0 {vddd} {tc(1)} {vddd} {tc(1)+edge} 0 {tc(2)} 0 {tc(2)+edge} {vddd}
 + {tc(5)} {vddd} {tc(5)+edge} 0 {tc(10)} 0 {tc(10)+edge} {vddd} {tc(12)} {vddd} {tc(12)+edge} 0
 + {tc(13)} 0 {tc(13)+edge} {vddd} {tc(14)} {vddd} {tc(14)+edge} 0)
@@ -41,33 +37,16 @@ vcode3 codesrc3 0 pwl(0 {vddd} {tc(7)} {vddd} {tc(7)+edge} 0 {tc(8)} 0 {tc(8)+ed
 + {tc(9)} {vddd} {tc(9)+edge} 0 {tc(10)} 0 {tc(10)+edge} {vddd} {tc(11)} {vddd} {tc(11)+edge} 0
 + {tc(12)} 0 {tc(12)+edge} {vddd} {tc(13)} {vddd} {tc(13)+edge} 0 {tc(14)} 0 {tc(14)+edge} {vddd}
 + {tc(15)} {vddd} {tc(15)+edge} 0)
-rcode0 codesrc0 code0 1k
-rcode1 codesrc1 code1 1k
-rcode2 codesrc2 code2 1k
-rcode3 codesrc3 code3 1k
 
-* TRIM AT MID CODE
-vtrimhi trimhi 0 {vdd}
-rtrim3 trimhi trim3 10k
-rtrim2 trim2 0 10k
-rtrim1 trim1 0 10k
-rtrim0 trim0 0 10k
-
-* DAC AND ITS LOAD
-xdac vdda 0 vddd 0 clk rst_n code0 code1 code2 code3 trim0 trim1 trim2 trim3 take outp outn vcm
-+ ishcidac
-rload outp outn 40k
-cloadp outp 0 10p
-cloadn outn 0 10p
-ctake take 0 20f
-
-.include circuits/ishcidac.spice
-.include circuits/decoder_cosim.spice
+* BOARD, PADS AND LOAD
+.include benches/board.spice
 
 * RUN
 * reltol is relaxed to 1e-3 here and trtol of the XSPICE bridges kept at 7 (xtrtol below),
 * which cut the run time by three. The 0.5% row is 7.5 mV, far above either error.
-.option reltol=1e-3
+* Gear stops with a time step too small on the opening edge of drv's dump-off stages at some
+* corners, and trapezoidal integration runs through it (Design failures, Whole circuit).
+.option reltol=1e-3 method=trap
 .tran 0.5n {tstop} 0 10n uic
 .save v(take) v(xdac.up) v(xdac.dn) v(xdac.refresh) v(outp) v(outn) v(vdda) v(vddd)
 + i(vvdda) i(vvddd)

@@ -173,11 +173,64 @@ xtrbn trkb trk vssa vssa sg13_hv_nmos w=0.5u l=0.45u ng=1     ; minimum logic si
 xtrbp trkb trk vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1        ; twice the NMOS, for equal edges
 
 * WIRE ESTIMATES
-cwwsp wsp vssa 5f    ; wire estimate
-cwwsn wsn vssa 5f    ; wire estimate
-cwdsp dsp vssa 5f    ; wire estimate
-cwdsn dsn vssa 5f    ; wire estimate
-cwck ck vssa 2f      ; wire estimate
-cwrst rst vssa 5f    ; wire estimate
-cwrstb rstb vssa 5f  ; wire estimate
+cwwsp wsp vssa 5f
+cwwsn wsn vssa 5f
+cwdsp dsp vssa 5f
+cwdsn dsn vssa 5f
+cwck ck vssa 2f
+cwrst rst vssa 5f
+cwrstb rstb vssa 5f
+
+* Local gate outputs
+cwclkl clkl vssa 2f
+cwclkh clkh vssa 2f
+cwupl upl vssa 2f
+cwuph uph vssa 2f
+cwdnl dnl vssa 2f
+cwdnh dnh vssa 2f
+cwdirl dirl vssa 2f
+cwdirh dirh vssa 2f
+cwrefl refl vssa 2f
+cwrefh refh vssa 2f
+cwtrkl trkl vssa 2f
+cwtrkh trkh vssa 2f
+cwcka cka vssa 2f
+cwck1 ck1 vssa 2f
+cwrcin rcin vssa 2f
+cwrc rc vssa 2f
+cwdly dly vssa 2f
+cwdlya dlya vssa 2f
+cwdly1 dly1 vssa 2f
+cwena ena vssa 2f
+cwen1 en1 vssa 2f
+cwen2 en2 vssa 2f
+cwenb enb vssa 2f
+cwwin win vssa 2f
+cwdoff doff vssa 2f
+cwdr dr vssa 2f
+cwdrb drb vssa 2f
+cwupsel upsel vssa 2f
+cwdownsel downsel vssa 2f
+cwselub selub vssa 2f
+cwselu selu vssa 2f
+cwseldb seldb vssa 2f
+cwseld seld vssa 2f
+cwufa ufa vssa 2f
+cwupfb upfb vssa 2f
+cwdfa dfa vssa 2f
+cwdownfb downfb vssa 2f
+cwtrk trk vssa 2f
+cwtrka trka vssa 2f
+cwtrkrc trkrc vssa 2f
+cwtrkd trkd vssa 2f
+cwtrkb trkb vssa 2f
+
+* Nodes inside series stacks
+cwwia wia vssa 1f
+cwwib wib vssa 1f
+cwdoa doa vssa 1f
+cwdob dob vssa 1f
+cwusa usa vssa 1f
+cwdsa dsa vssa 1f
+cwens ens vssa 1f
 .ends drv

@@ -9,6 +9,9 @@ xdec vddd vssd clk rst_n code0 code1 code2 code3 clkd up dn dir refresh out trac
 xdrv vdda vssa vddd clkd up dn dir refresh track wsp dsp wsn dsn selu selub seld seldb
 + rst rstb trk trkb drv
 
+* DECOUPLING
+xdecap vdda vssa vddd vssd decap
+
 * REFERENCES
 xvcm vdda vssa vcm vcmgen
 xbias vdda vssa vbn vbp bias

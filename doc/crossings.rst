@@ -99,8 +99,8 @@ bench.
      - 0.90, 2.6
      - 0.74, 3.5
    * - staircase error_pct_fs (<= 0.5), power mW (<= 2.5)
-     - 0.025, 2.16
-     - stopped
+     - 0.045, 2.17
+     - 0.640 (missed), 2.21
      - not run
      - not run
 
@@ -108,14 +108,18 @@ Notes
 -----
 
 - Every block kept working at every crossing, and every row that was
-  measured is met. The unit_step_typical row holds at the typical corner
-  alone, so signoff marks the staircase run at slow_hot as a miss of that
-  row (89.8 mV) and make records the run as an error.
-- The staircase at fast_hot_low stopped at 48.5 us with a time step too
-  small on vdda, in the last samples of the run. The run of the revision
-  before the overlap change went through (0.014% FS, 2.21 mW), so the
-  faster dump-off stages of drv are the suspect. It is listed in
-  signoff/pending.
+  measured is met except the staircase at fast_hot_low (below). The
+  unit_step_typical row holds at the typical corner alone, so signoff
+  marks the staircase run at slow_hot as a miss of that row (90.2 mV) and
+  make records the run as an error.
+- The staircase figures are from the present revision, with decoupling,
+  pads and trapezoidal integration (``signoff sim`` of the staircase at
+  each crossing, outside ``make crossings``). Under gear both crossings
+  stopped on the opening edge of drv's dump-off stages (slow_hot at
+  37.5 us, fast_hot_low at 0.95 us). At fast_hot_low the staircase runs
+  through and misses the row at 0.640% FS, with a residual that drifts
+  from -5 to +9 mV between refreshes; it is listed in signoff/pending.
+  The other figures of the table were not rerun on this revision.
 - The refresh bench stopped the same way at fast_slow_passives under gear,
   during the first UP train. With trapezoidal integration, which the bench
   now uses, it reads 0.0004 mV there and 0.0001 to 0.0007 mV at the three

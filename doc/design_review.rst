@@ -252,3 +252,61 @@ says extracted, and comes from ``signoff sim`` of the bench named.
        refresh bench preloads 100 mV of common mode, refreshes and
        rebuilds -8 in one sample: vcm moves 0.42 mV at typical and xref
        is 0.21 mV from its level when REFRESH ends.
+
+Review of the corners, mismatch and drawn core
+-----------------------------------------------
+
+These findings came from a clean-clone CI run, a staircase with
+decoupling on the supplies and short benches at typical. Figures are from
+the schematic with the core extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 62
+
+   * - #
+     - Case
+     - What covers it today
+   * - P
+     - The whole circuit stopped at typical with a time step too small
+       once drv's dump-off stages were made fast.
+     - The IP has its own decoupling (``circuits/decap.spice``), drv has
+       a wire estimate on every node, and the staircase and
+       decoder-schedule decks feed every pin through a pad and the
+       supplies through a board bypass and the bond wire
+       (``benches/board.spice``). Every stop fell on the same edge of
+       drv's opening delay, where Newton fails under gear, so the
+       staircase runs under trapezoidal integration (Design failures, Whole circuit).
+       staircase_error, power and unit_step_typical are met again. The
+       cause of the gear stop (gear_stop) and the pads of the block
+       benches (block_bench_pads) are listed in signoff/pending.
+   * - Q
+     - The refresh, updown and direction benches hold TRACK high.
+     - Open, listed in signoff/pending (track_schedule).
+   * - R
+     - Start-up with an early reset ends the gate-filter bypass before
+       the sink gate has settled.
+     - Open, listed in signoff/pending (early_reset).
+   * - S
+     - updown_residual and direction_residual pass on 16 samples but not
+       at 3 sigma.
+     - Open, listed in signoff/pending (sampled_margins).
+   * - T
+     - The staircase residual drifts with time.
+     - Open, listed in signoff/pending (staircase_drift).
+   * - U
+     - Figures in documents and comments that the netlists contradict.
+     - Open, listed in signoff/pending (stated_figures).
+   * - V
+     - CI would not finish on a 2-core machine.
+     - Open, listed in signoff/pending (ci_cpu_time); .ci/run prints its
+       wall time.
+
+Reading of the model plan
+-------------------------
+
+Findings W to AA concern the real-number model, its bench, the logic
+bench around it and the planted fault that moves the model. None of them
+is built yet, and each stands in signoff/pending under the row or part
+that it concerns (sndr, model_unit_step, logic_bench_model,
+fault_model_slip).

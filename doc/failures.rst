@@ -271,6 +271,47 @@ Benches
   which xref alone caused. The staircase keeps the clock running from the
   start, and the startup bench limits the step to 5 ns.
 
+Whole circuit
+-------------
+
+- Once the dump-off copy of the opening delay in drv became two
+  minimum-length stages, the staircase stopped with a time step too small
+  at typical (32.63 us) and at the fast_hot_low crossing. A rerun that
+  saved every node from 32.60 us shows the stop on the falling edge of the
+  opening delay (dly) while the fast stages switch (dlya rising, dly1
+  starting to fall). Every later stop fell on the same edge, 0.60 to 0.63
+  of a slot after the clock edge: at 2.17 us in reset with a first board
+  model (1 Ohm, 2 nH, pad and decoupling), at 0.95 us on the supply ramp at
+  fast_hot_low, and at 26 to 44 us at fast_hot, slow_hot and typical with
+  other variants. Newton fails there at every step size, and the node
+  named in the message (vdda, then the board node) is only the first node
+  of the circuit, since ngspice names the first node that fails its test.
+  itl4=100 stopped at the same point. 1 fF on either drv's stack nodes or
+  its delay nodes let that one stop through, and so did PMOS of 1 um in
+  the fast stages, but each of them stopped elsewhere on the same edge
+  later, so no single node carries it and neither was kept as a fix.
+  The cause is not found (listed). Trapezoidal integration runs through
+  that edge at every corner and crossing, so the staircase deck uses it.
+  It reads more drift with time than gear where both ran through: 0.161%
+  FS at typical where gear gave 0.017%, and 0.109% at slow_cold where gear
+  gave 0.120%. At the fast_hot_low crossing it gives 0.640% FS, a drift
+  from -5 to +9 mV over the samples between refreshes, which is listed
+  with finding T. On the decoder schedule at typical that drift reads as
+  -127 uV a change of direction where gear reads +25 uV, so the
+  decoder-schedule deck stays on gear.
+- The benches fed VDDA through 0.5 Ohm with nothing but device
+  capacitance on vdda. The IP now has 506 pF of decoupling on VDDA and
+  101 pF on VDDD (``circuits/decap.spice``), every pin has a pad, and the
+  supplies come through a board bypass and the bond wire
+  (``benches/board.spice``). drv had wire estimates only on its switch-gate
+  lines, and every node now has one.
+- A supply feed with the bond wire's 2 nH between the 1 pF pad and the
+  decoupling made the staircase at typical run past signoff's 40 minutes.
+  The pad and the wire resonate near 3.6 GHz with a Q of about 45 through
+  the 1 Ohm of routing, and the time step followed it. The bond wire in the
+  benches is now its resistance alone, which leaves out a resonance near
+  160 MHz with the decoupling, far outside the audio band.
+
 Drawn core
 ----------
 

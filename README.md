@@ -8,7 +8,7 @@ ishcidac is the audio DAC back end of a hearing and wearable chip on IHP SG13G2.
                               RZ window,      cascode, window/dump     cancelled in      TG on
                               direction       pair, P/N select,        REFRESH           TRACK
                               select          reset to xref, 2 x 8 pF
-   bias, vcmgen, iref (unit current, VCM/R), gatefilt (50 kHz on the main gates), regamp_src, regamp_snk,
+   decap (506 pF on VDDA, 101 pF on VDDD), bias, vcmgen, iref (unit current, VCM/R), gatefilt, regamp_src, regamp_snk,
    xref (ota_buf follower of VCM: DUMP and the virtual grounds during REFRESH)
 ```
 
@@ -28,9 +28,9 @@ The whole circuit runs on transistors with the decoder in Icarus through d_cosim
 | integrator_ugb | >= 10 MHz | 17.8 | 14.5 | 21.6 | met (schematic) |
 | integrator_pm | >= 55 deg | 72.3 | 73.5 | 71.1 | met (schematic) |
 | refresh_residual | <= 1 mV | 0.0001 | 0.0007 | 0.0001 | met |
-| staircase_error | <= 0.5 % FS | stopped (time step too small at 32.6 us) | 0.153 | 0.034 | missed, pending (slow_cold and fast_hot from the CI run of 00ffdb2) |
-| unit_step_typical | 97 to 103 mV | stopped | | | missed, pending (100.36 mV in the updown bench) |
-| power | <= 2.5 mW | stopped | | | missed, pending |
+| staircase_error | <= 0.5 % FS | 0.161 | 0.109 | 0.069 | met (trapezoidal integration, runs of this revision) |
+| unit_step_typical | 97 to 103 mV | 101.04 | | | met (runs of this revision) |
+| power | <= 2.5 mW | 2.27 | | | met (runs of this revision) |
 | loop_pm, worst loop (iref) | >= 55 deg | 66.0 | 68.0 | 65.6 | met |
 | startup, ramp 1 us / 100 us | <= 20 us | 12.0 / 11.6 | 14.5 / 12.3 | 10.4 / 11.1 | met |
 | direction_residual | <= 5 uV, 16 samples | -4.08 to +2.29 | | | met |
@@ -41,7 +41,7 @@ The whole circuit runs on transistors with the decoder in Icarus through d_cosim
 | sndr, sndr_stretch, model_unit_step | | not run | | | pending, model not built |
 | flow_setup, flow_hold, flow_violations | | not run | | | pending, flow script not built |
 
-Samples are fixed-seed mismatch draws at the typical corner. The nominal rows are the project's own, and run the sampled benches without mismatch at every corner. The staircase, unit step and power rows were met on the revision before the change to drv's dump-off stages (CI of commit 0b85f1b: 0.029, 0.019 and 0.010 % FS, 100.54 mV, 2.26 mW); since that change the whole-circuit runs stop with a time step too small, which is listed. The direction and pulse-noise runs and the decoder-schedule run are described in `doc/direction.rst`. `tests/faults/refresh_counter.patch` is caught by the logic bench, `tests/faults/regamp_inverted_pair.patch` by the loops bench and `tests/faults/capacitor_via.patch` by LVS of the drawn core.
+Samples are fixed-seed mismatch draws at the typical corner. The nominal rows are the project's own, and run the sampled benches without mismatch at every corner. The staircase, unit step and power figures come from `signoff sim` runs of the committed staircase deck at each corner before the CI run. The whole-circuit decks feed every pin through a pad and the supplies through a board bypass and the bond wire (`benches/board.spice`). The staircase runs under trapezoidal integration, because under gear it stops with a time step too small on the opening edge of drv's dump-off stages at fast_hot and at two crossings, a stop whose cause is listed as not found. Under gear the staircase read 0.017 % FS at typical and 0.120 % FS at slow_cold. The direction and pulse-noise runs and the decoder-schedule run are described in `doc/direction.rst`. `tests/faults/refresh_counter.patch` is caught by the logic bench, `tests/faults/regamp_inverted_pair.patch` by the loops bench and `tests/faults/capacitor_via.patch` by LVS of the drawn core.
 
 ## Running it
 
@@ -60,7 +60,7 @@ Longer runs are make targets outside CI: `make crossings` (each block's shortest
 
 The project needs the `signoff` command, which is installed on the machine and judges every row of the specification at each corner. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. `signoff/ishcidac.limits.toml` is the committed copy of the locked limits.
 
-`.option rshunt=1e12` in the configuration puts 1 TOhm from every node to ground (1.65 pA at mid-supply). It lets gmin stepping reach a DC point on the current cells. The whole circuit has no DC point in ngspice, so the staircase and refresh benches ramp the supplies up from zero with `uic` and rst_n or REFRESH held, which is also a power-up of the circuit. The trim, loops, pulse_noise, updown and direction benches start from DC points, the last two with guesses for the mismatch samples.
+`.option rshunt=1e12` in the configuration puts 1 TOhm from every node to ground (1.65 pA at mid-supply). It lets gmin stepping reach a DC point on the current cells. The whole circuit has no DC point in ngspice, so the staircase, decoder-schedule and refresh benches ramp the supplies up from zero with `uic` and rst_n or REFRESH held, which is also a power-up of the circuit. The trim, loops, pulse_noise, updown and direction benches start from DC points, the last two with guesses for the mismatch samples.
 
 `signoff/core.toml` checks the drawn core alone (DRC, LVS, capacitance extraction and one row), and `signoff/ishcidac.toml` simulates that extracted core in every bench, so the figures of updown, trim, refresh and the staircase come from the extracted core with every other block on its schematic.
 
@@ -85,7 +85,7 @@ The project needs the `signoff` command, which is installed on the machine and j
 | `circuits/` | one leaf subcircuit a file; `ishcidac.spice` is the top netlist, `decoder_cosim.spice` runs the decoder in d_cosim behind the kit's buffers |
 | `rtl/pulse_decoder.sv` | the pulse decoder (`doc/decoder.rst`) |
 | `layout/core.py` | the drawn core, a klayout.db script (`doc/core.rst`); `layout/snapshot.py` renders its picture |
-| `benches/` | ngspice decks run by `signoff` |
+| `benches/` | ngspice decks run by `signoff`; `board.spice` holds the pads, supply feeds and load of the whole-circuit decks |
 | `scripts/trim_search.py` | the documented trim search, a command bench (`doc/trim.rst`) |
 | `scripts/staircase.py`, `scripts/direction_schedule.py` | figures of the whole-circuit runs |
 | `signoff/` | the configurations (`ishcidac.toml` of kind models, `core.toml` of kind analog), the locked limits, the pending list and the crossing corners |
