@@ -236,7 +236,7 @@ says extracted, and comes from ``signoff sim`` of the bench named.
        fast_hot (row updown_residual_nominal, met). Under mismatch the
        make-before-break overlap at the window opening passed a charge
        from DUMP that followed each integrator's tail; cut from 1.6 ns
-       to 0.15 to 0.35 ns, it leaves -0.157 to +0.012 mV over the 16
+       to 0.15 to 0.35 ns, it leaves -0.131 to -0.035 mV (CI of b13a6b9, with drv's wire estimates) over the 16
        samples (row updown_residual, met; Design failures, Core and iref).
    * - N
      - Shorting Cint during REFRESH would freeze the amplifier's noise on

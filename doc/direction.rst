@@ -69,11 +69,22 @@ sign and size for the model, not a measurement at the microvolt level.
      -
      - 72.8
      - 139.4
+   * - with decoupling, pads and drv's wire estimates, uV a change
+     - 25.4
+     - not finished
+     - not finished
+   * - unit step, mV
+     - 100.8
+     -
+     -
 
-The run at typical on the present revision stopped with a time step too
-small on vdda, as the staircase does at typical and at the fast_hot_low
-crossing (doc/crossings.rst). Both are whole-circuit runs from a supply ramp with
-the faster dump-off stages of drv, and both are listed in signoff/pending.
+Before the decoupling and pads, the run at typical stopped with a time
+step too small on vdda, as the staircase did (Design failures, Whole
+circuit). The deck stays on gear. The runs of this revision at slow_cold
+and fast_hot were stopped unfinished after 38 minutes, to free the
+machine. Under trapezoidal integration, which the staircase now uses, the
+same run at typical read -127 uV a change, a drift with time that the fit
+takes for a direction term.
 
 Pulse noise
 -----------

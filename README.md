@@ -16,32 +16,32 @@ The main devices of the source and sink run at gm/I near 2.2, fed through 50 kHz
 
 ## Results
 
-The whole circuit runs on transistors with the decoder in Icarus through d_cosim. The figures below come from the CI run `signoff run signoff/ishcidac.toml` on a clean clone of commit 83317e5 (8 cores, empty HOME), which was stopped once the staircase at typical had failed. The core is simulated from its extracted layout (capacitance only) and every other block from its schematic, so the updown, trim, refresh, direction and staircase figures are on the extracted core. Corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, 0 C) and fast_hot (ff, 3.6 V, 85 C). Rows that are not met, and parts that are not built, are listed in `signoff/pending`, which CI prints.
+The whole circuit runs on transistors with the decoder in Icarus through d_cosim. The figures below come from the CI run (`bash .ci/run`) on a clean clone of commit b13a6b9 (8 cores, empty HOME). The core is simulated from its extracted layout (capacitance only) and every other block from its schematic, so the updown, trim, refresh, direction and staircase figures are on the extracted core. Corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, 0 C) and fast_hot (ff, 3.6 V, 85 C). Rows that are not met, and parts that are not built, are listed in `signoff/pending`, which CI prints.
 
 | row | limit | typical | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| updown_residual | <= 0.2 mV, 16 samples | -0.157 to +0.012 | | | met |
-| updown_residual_nominal | <= 0.2 mV | 0.053 | 0.008 | 0.121 | met |
+| updown_residual | <= 0.2 mV, 16 samples | -0.131 to -0.035 | | | met |
+| updown_residual_nominal | <= 0.2 mV | 0.074 | 0.030 | 0.147 | met |
 | imbalance_trimmed | <= 0.2 %, 16 samples | 0.014 to 0.095 | | | met |
 | imbalance_trimmed_nominal | <= 0.2 % | 0.011 (code 8) | 0.038 (code 8) | 0.026 (code 8) | met |
 | integrator_gain | >= 60 dB | 94.1 | 94.7 | 91.3 | met (schematic) |
 | integrator_ugb | >= 10 MHz | 17.8 | 14.5 | 21.6 | met (schematic) |
 | integrator_pm | >= 55 deg | 72.3 | 73.5 | 71.1 | met (schematic) |
 | refresh_residual | <= 1 mV | 0.0001 | 0.0007 | 0.0001 | met |
-| staircase_error | <= 0.5 % FS | 0.161 | 0.109 | 0.069 | met (trapezoidal integration, runs of this revision) |
-| unit_step_typical | 97 to 103 mV | 101.04 | | | met (runs of this revision) |
-| power | <= 2.5 mW | 2.27 | | | met (runs of this revision) |
+| staircase_error | <= 0.5 % FS | 0.161 | 0.109 | 0.069 | met (trapezoidal integration) |
+| unit_step_typical | 97 to 103 mV | 101.04 | | | met |
+| power | <= 2.5 mW | 2.27 | | | met |
 | loop_pm, worst loop (iref) | >= 55 deg | 66.0 | 68.0 | 65.6 | met |
 | startup, ramp 1 us / 100 us | <= 20 us | 12.0 / 11.6 | 14.5 / 12.3 | 10.4 / 11.1 | met |
-| direction_residual | <= 5 uV, 16 samples | -4.08 to +2.29 | | | met |
-| direction_residual_nominal | <= 5 uV | 2.01 | 0.61 | 1.85 | met |
+| direction_residual | <= 5 uV, 16 samples | -4.38 to +0.99 | | | met |
+| direction_residual_nominal | <= 5 uV | 1.06 | 0.61 | 1.75 | met |
 | pulse_charge_noise | <= 16 uV, estimate from .noise | 18.3 | 16.8 | 20.5 | missed, pending (schematic) |
 | core direction_charge (signoff/core.toml) | <= 0.02 fC | 0.099 to 0.103 over the corners | | | missed, pending (extracted core alone) |
 | logic_bench, logic_reset | 0 | 0, 0 | | | met |
 | sndr, sndr_stretch, model_unit_step | | not run | | | pending, model not built |
 | flow_setup, flow_hold, flow_violations | | not run | | | pending, flow script not built |
 
-Samples are fixed-seed mismatch draws at the typical corner. The nominal rows are the project's own, and run the sampled benches without mismatch at every corner. The staircase, unit step and power figures come from `signoff sim` runs of the committed staircase deck at each corner before the CI run. The whole-circuit decks feed every pin through a pad and the supplies through a board bypass and the bond wire (`benches/board.spice`). The staircase runs under trapezoidal integration, because under gear it stops with a time step too small on the opening edge of drv's dump-off stages at fast_hot and at two crossings, a stop whose cause is listed as not found. Under gear the staircase read 0.017 % FS at typical and 0.120 % FS at slow_cold. The direction and pulse-noise runs and the decoder-schedule run are described in `doc/direction.rst`. `tests/faults/refresh_counter.patch` is caught by the logic bench, `tests/faults/regamp_inverted_pair.patch` by the loops bench and `tests/faults/capacitor_via.patch` by LVS of the drawn core.
+Samples are fixed-seed mismatch draws at the typical corner. The nominal rows are the project's own, and run the sampled benches without mismatch at every corner. The staircase figures of the CI run are identical to those of `signoff sim` runs of the same deck before it. The whole-circuit decks feed every pin through a pad and the supplies through a board bypass and the bond wire (`benches/board.spice`). The staircase runs under trapezoidal integration, because under gear it stops with a time step too small on the opening edge of drv's dump-off stages at fast_hot and at two crossings, a stop whose cause is listed as not found. Under gear the staircase read 0.017 % FS at typical and 0.120 % FS at slow_cold. The direction and pulse-noise runs and the decoder-schedule run are described in `doc/direction.rst`. `tests/faults/refresh_counter.patch` is caught by the logic bench, `tests/faults/regamp_inverted_pair.patch` by the loops bench and `tests/faults/capacitor_via.patch` by LVS of the drawn core.
 
 ## Running it
 
@@ -54,7 +54,7 @@ make main         # the whole circuit at the typical corner, printing its figure
 
 Longer runs are make targets outside CI: `make crossings` (each block's shortest bench at the crossings of the ranges, `doc/crossings.rst`) and `make direction-schedule` (codes 1 and 2 alternating for 32 samples on the decoder's schedule). `make layout` draws the core into `build/layout/core.gds`.
 
-`make test` runs the unit tests (pytest), the Icarus decoder bench, `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. The CI run on a clean clone of commit 00ffdb2 (8 cores, empty HOME) passed with SIGNOFF OPEN on both configurations in 35 minutes, most of it the three staircase runs (20 to 25 minutes each), the 19 updown runs (about 6.5 minutes each) and the 19 direction runs (about 3.7 minutes each).
+`make test` runs the unit tests (pytest), the Icarus decoder bench, `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. The CI run on a clean clone of commit b13a6b9 (8 cores, empty HOME) passed with SIGNOFF OPEN on both configurations in 49 minutes and 316 CPU-minutes, while two decoder-schedule runs shared the machine for its first 35 minutes. Most of it is the three staircase runs, the 19 updown runs (about 6.5 minutes each) and the 19 direction runs (about 3.7 minutes each).
 
 ## Sign-off
 
