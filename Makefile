@@ -6,7 +6,7 @@ DECODER := build/rtl/pulse_decoder.vvp
 # every configuration but the locked limits and scratch copies
 CONFIGS := $(filter-out %.limits.toml signoff/scratch_%,$(wildcard signoff/*.toml))
 
-.PHONY: main test unit logic decoder rtl signoff pending clean crossings direction-schedule layout core-picture
+.PHONY: main test unit logic decoder rtl signoff pending clean crossings direction-schedule offset-sweep power-blocks layout core-picture flow model-mismatch
 
 # WHOLE CIRCUIT AT TYPICAL
 main: rtl
@@ -21,6 +21,10 @@ $(DECODER): rtl/pulse_decoder.sv
 
 logic:
 	bash tests/logic/run.sh
+
+# stock OpenROAD flow on the decoder, slow and fast corners, about 2 minutes on 2 threads
+flow:
+	bash flow/decoder.sh
 
 # wrapper timing, judged by no row
 decoder: rtl
@@ -59,6 +63,32 @@ build/crossings/%.log:
 direction-schedule: rtl
 	signoff sim $(CONFIG) direction_schedule --corner typical,slow_cold,fast_hot --samples 0 \
 		| tee build/direction_schedule.log
+
+# OFFSET SWEEP
+# The updown bench at typical without mismatch, against an input offset forced on the negative
+# side's integrator amplifier (the bench parameter vos, in V). The table gives the signed residual.
+OFFSETS := -0.01,-0.005,0,0.005,0.01
+
+offset-sweep: layout
+	-signoff sim $(CONFIG) updown --corner typical --samples 0 --at vos=$(OFFSETS) -j 3 \
+		--out build/signoff/offset_sweep | tee build/offset_sweep.log
+	@sed -n 's/^updown typical vos=\([^:]*\):.*residual_signed_mv=\([^,]*\),.*/\1 \2/p' build/offset_sweep.log \
+		| sort -g | awk 'BEGIN {print "offset_mv residual_mv"} {printf "%9.1f %11.4f\n", $$1*1e3, $$2}' \
+		| tee build/offset_sweep.txt
+	@test $$(wc -l < build/offset_sweep.txt) -eq $$(( $$(echo $(OFFSETS) | tr ',' '\n' | wc -l) + 1 )) \
+		|| { echo "offset-sweep: a point gave no residual"; exit 1; }
+
+# POWER BY BLOCK
+# Three samples on the decoder's schedule at typical, each block on a supply probe of its own.
+power-blocks: layout
+	signoff sim $(CONFIG) power_blocks --corner typical --samples 0 | tee build/power_blocks.log
+
+# MODEL UNDER MISMATCH
+# The model bench on 16 fixed-seed mismatch samples at typical, about 8 CPU-minutes a sample.
+model-mismatch: rtl layout
+	@mkdir -p build
+	signoff sim $(CONFIG) model --corner typical --samples 16 > build/model_mismatch.log 2>&1; \
+		status=$$?; tail -n 5 build/model_mismatch.log; exit $$status
 
 # TESTS
 unit:

@@ -11,11 +11,10 @@ refresh residual after full scale and after a common-mode drift
 * SUPPLIES
 * Both supplies ramp up in 1 us with REFRESH high, and the run starts from zero without an
 * operating point, which gmin and source stepping do not find at slow_cold. The power-up
-* lasts pu slots with the clock held low, so the gate filters (about 3 us) settle first.
-vsup supply 0 pwl(0 0 1u {vdd})
-rsup supply vdda 1
-vsupd supplyd 0 pwl(0 0 1u {vddd})
-rsupd supplyd vddd 1
+* lasts pu slots with the clock held low, so the gate filters settle first.
+vsup supa 0 pwl(0 0 1u {vdd})
+vsupd supd 0 pwl(0 0 1u {vddd})
+.include benches/supply.spice
 
 * BENCH PATTERN
 * Full scale: REFRESH through power-up and in slots 0 to 3, an idle slot 4, 15 UP pulses in
@@ -25,13 +24,19 @@ rsupd supplyd vddd 1
 * which lifts both outputs by 100 mV. Slot 58 starts a forced refresh that rebuilds -8, with
 * DIR low from its slot 0, REFRESH in slots 1 to 7 (59 to 65) and 8 DOWN pulses in slots 8
 * to 15 (66 to 73).
+* TRACK is high through power-up, as the decoder holds it in reset, and then follows the
+* decoder's schedule: low from slot 0 of each sample and high from its slot 16 (20, 37 and
+* 74). The first sample is cut to slots 0 to 20, so its TRACK is high for one slot only.
 vclk clks 0 pulse(0 {vddd} {(pu+1)*tslot-tedge/2} {tedge} {tedge} {tslot/2-tedge} {tslot})
 rclk clks clk 100
 vref refs 0 pwl(0 {vddd} {(pu+4)*tslot+tlogic} {vddd} {(pu+4)*tslot+tlogic+tedge} 0
 + {(pu+22)*tslot+tlogic} 0 {(pu+22)*tslot+tlogic+tedge} {vddd} {(pu+37)*tslot+tlogic} {vddd} {(pu+37)*tslot+tlogic+tedge} 0
 + {(pu+59)*tslot+tlogic} 0 {(pu+59)*tslot+tlogic+tedge} {vddd} {(pu+66)*tslot+tlogic} {vddd} {(pu+66)*tslot+tlogic+tedge} 0)
 rref refs refresh 100
-vtrk trks 0 {vddd}
+vtrk trks 0 pwl(0 {vddd} {pu*tslot+tlogic} {vddd} {pu*tslot+tlogic+tedge} 0
++ {(pu+20)*tslot+tlogic} 0 {(pu+20)*tslot+tlogic+tedge} {vddd} {(pu+21)*tslot+tlogic} {vddd} {(pu+21)*tslot+tlogic+tedge} 0
++ {(pu+37)*tslot+tlogic} 0 {(pu+37)*tslot+tlogic+tedge} {vddd} {(pu+58)*tslot+tlogic} {vddd} {(pu+58)*tslot+tlogic+tedge} 0
++ {(pu+74)*tslot+tlogic} 0 {(pu+74)*tslot+tlogic+tedge} {vddd})
 rtrk trks track 100
 vup ups 0 pwl(0 0 {(pu+5)*tslot+tlogic} 0 {(pu+5)*tslot+tlogic+tedge} {vddd} {(pu+20)*tslot+tlogic} {vddd} {(pu+20)*tslot+tlogic+tedge} 0)
 rup ups up 100
@@ -41,6 +46,15 @@ vdir dirs 0 pwl(0 {vddd} {(pu+58)*tslot+tlogic} {vddd} {(pu+58)*tslot+tlogic+ted
 rdir dirs dir 100
 vtrim trims 0 {vdd}
 rtrim trims trim3 1k
+
+* LOGIC PADS
+cpadclk clk 0 1p
+cpadref refresh 0 1p
+cpadtrk track 0 1p
+cpadup up 0 1p
+cpaddn dn 0 1p
+cpaddir dir 0 1p
+cpadtrim3 trim3 0 1p
 
 * COMMON-MODE DRIFT
 * 0.983 uA for 16 slots is 0.8 pC, 100 mV on 8 pF.
@@ -73,11 +87,14 @@ xhold vdda 0 trk trkb intp intn hp hn hold
 xcbufp hp 0 cap_cmim w=3.2u l=3.2u            ; 15 fF
 xcbufn hn 0 cap_cmim w=3.2u l=3.2u
 
+* DECOUPLING
+* Instantiated last, so every other device keeps the mismatch draw it had without it.
+xdecap vdda 0 vddd 0 decap
+
 * SIMULATION
-* trtol of 20 instead of 7 loosens the step control at the many logic edges, as in the
-* updown testbench. Gear stopped with a time step too small during the first UP train at
-* ff, 3.6 V, 85 C with the wcs passives, and trapezoidal integration runs through it.
-.option trtol=20 method=trap
+* Trapezoidal integration, because gear stopped with a time step too small in the first UP
+* train at ff, 3.6 V, 85 C with the wcs passives.
+.option klu trtol=20 method=trap
 .tran 1n {(pu+77)*tslot} 0 2n uic
 .save v(intp) v(intn) v(vgp) v(vgn) v(vcm) v(xref)
 
@@ -97,13 +114,15 @@ if tlast < (pu + 76.95)*tslot
 end
 
 * SETTLED READINGS
-* After the first REFRESH, at full scale, two slots after the second REFRESH ends, before
-* the drift, and at the end of the rebuild
+* After the first REFRESH, at full scale once TRACK is low again, three slots after the second
+* REFRESH ends, before the drift, and at the end of the rebuild. When TRACK rises, the hold's
+* charge moves the outputs by tens of mV and the virtual grounds with them, which takes about
+* two slots to settle at slow_cold.
 let diff = v(intp) - v(intn)
 let xdiff = v(vgp) - v(vgn)
 let tstart = (pu + 4.95)*tslot
-let tfull = (pu + 20.9)*tslot
-let tend = (pu + 38.9)*tslot
+let tfull = (pu + 21.9)*tslot
+let tend = (pu + 39.9)*tslot
 let tdrift = (pu + 57.9)*tslot
 let tcleared = (pu + 66.35)*tslot
 let trebuilt = (pu + 76.9)*tslot
@@ -134,8 +153,8 @@ if cmstart < -1e2 or cmdrift < -1e2 or vcleared < -1e2 or vrebuilt < -1e2
   quit 1
 end
 
-* A charge that never reached full scale would make the residual look small. The bound is
-* low because the unit step at slow_cold is about half of typical in the present cells.
+* A charge that never reached full scale would make the residual look small. The bound
+* leaves room for the unit step at slow_cold, which is about 0.73 of typical.
 if vfull - vstart < 0.6
   echo "refresh: the integrators were not charged to full scale"
   quit 1

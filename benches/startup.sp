@@ -1,26 +1,49 @@
 startup of the references and the unit current on a VDDA ramp
 
-* SUPPLY RAMP
+* SUPPLY RAMPS
 vramp src 0 pwl(0 0 {ramp} {vdd})
 rsrc src vdda 1
+vrampd srcd 0 pwl(0 0 {ramp} {vddd})
+rsrcd srcd vddd 1
+
+* RESET AND REFRESH
+* rst_n is released trst after VDDA passes 90%, the shortest low time that the pin table
+* allows. The decoder holds REFRESH while rst_n is low and ends it two clock cycles for the
+* synchroniser plus up to 16 slots later, in the forced refresh of the first sample, so the
+* bench lowers REFRESH 18 slots after the release. The clock is held high, which keeps every
+* window closed as it is between slots; with UP and DN low it moves nothing that the bench
+* measures, and running it would cost about 800 slots of edges.
+.param trst=15u
+.param tslot=50.86n
+.param tend={0.9*ramp + trst + 18*tslot}
+vclk clks 0 pwl(0 0 {ramp} {vddd})
+rclk clks clk 100
+vref refs 0 pwl(0 0 {ramp} {vddd} {tend} {vddd} {tend + 0.5n} 0)
+rref refs refresh 100
+vtrk trks 0 pwl(0 0 {ramp} {vddd})
+rtrk trks track 100
+vup pulseup 0 0
+vdn pulsedn 0 0
+vdir pulsedir 0 0
 
 * BLOCKS
 vprobe_cm vdda vdda_cm 0
 xbias vdda 0 vbn vbp bias
 xvcm vdda_cm 0 vcm vcmgen
+xdrv vdda 0 vddd clk pulseup pulsedn pulsedir refresh track wsp dsp wsn dsn selu selub seld seldb rst rstb trk trkb drv
 
 * UNIT CURRENT
-* The core sits with both cells on DUMP and REFRESH on, as under reset, and its supply pins
-* carry the source and sink currents through the gate filters.
+* Both cells sit on DUMP, as between pulses, and the core's supply pins carry the source and
+* sink currents through the gate filters, whose bypass follows REFRESH from drv.
 xiref vdda 0 vbp vcm irefres irefres vbsrc vbsnk refp refn iref
-xfilt vdda 0 vdda 0 vbsrc vbsnk vbsrcf vbsnkf gatefilt
+xfilt vdda 0 rst rstb vbsrc vbsnk vbsrcf vbsnkf gatefilt
 xxref vdda 0 vbn vbp vcm xref xref ota_buf
 xregp vdda 0 vbp refp vdp vcasp regamp_src
 xregn vdda 0 vbn refn vdn vcasn regamp_snk
 vprobe_src vdda vdda_core 0
 vprobe_snk vssa_core 0 0
-xcore vdda_core vssa_core xref xref vbsrcf vbsnkf vdp vdn vcasp vcasn vdda 0 0 vdda
-+ vdda 0 vdda 0 vdda 0 0 0 0 vdda vgp vgn intp intn core
+xcore vdda_core vssa_core xref xref vbsrcf vbsnkf vdp vdn vcasp vcasn wsp dsp wsn dsn
++ selu selub seld seldb rst rstb 0 0 0 vdda vgp vgn intp intn core
 rintp intp mid 1meg
 rintn intn mid 1meg
 
@@ -34,7 +57,7 @@ vprobe_p dp mid 0
 xcopy_p dp vbp vdda vdda sg13_hv_pmos w=6u l=1u ng=1
 
 .option method=gear reltol=1e-4
-.tran 50n {ramp + 40u} 0 5n
+.tran 50n {ramp + trst + 40u} 0 5n
 .save i(vprobe_cm) i(vprobe_n) i(vprobe_p) i(vprobe_src) i(vprobe_snk) v(vdda)
 
 .control

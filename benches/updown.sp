@@ -63,8 +63,11 @@ xcore vdda 0 xref xref vbsrcf vbsnkf vdp vdn vcasp vcasn wsp dsp wsn dsn selu se
 * INTEGRATORS AND THEIR LOAD
 * The output buffers are replaced by their input capacitance (5 to 17 fF from 0.1 to 10 MHz
 * by AC, as a follower with the 40 kOhm and 10 pF load), which is all the integrators see.
+* vos forces an input offset on the negative side's amplifier, for the offset sweep
+.param vos=0
+vosn inpn vcm {vos}
 xintp vdda 0 vbn vbp vgp vcm intp rst rstb ota_int
-xintn vdda 0 vbn vbp vgn vcm intn rst rstb ota_int
+xintn vdda 0 vbn vbp vgn inpn intn rst rstb ota_int
 xhold vdda 0 trk trkb intp intn hp hn hold
 xcbufp hp 0 cap_cmim w=3.2u l=3.2u            ; 15 fF
 xcbufn hn 0 cap_cmim w=3.2u l=3.2u

@@ -1,7 +1,9 @@
 .subckt gatefilt vdda vssa rst rstb vbsrc vbsnk vbsrcf vbsnkf
 
 * SOURCE GATES
-* 318 kOhm and 10 pF put the corner near 50 kHz, far below the sample rate.
+* 318 kOhm and 10 pF alone would give 50 kHz. With the main and trim-leg gates behind them
+* (about 6 pF on the sink) and the iref diode, the corner is near 31 kHz and the time constant
+* 5 to 6.5 us, still far below the sample rate.
 xrsrc vbsrc vbsrcf vssa rppd w=0.5u l=612u b=0
 xcsrc vbsrcf vdda cap_cmim w=81.6u l=81.6u                   ; 10 pF, returned to vdda like the source
 
@@ -18,7 +20,7 @@ xbsnk vbsnk rst vbsnkf vssa sg13_hv_nmos w=1u l=0.5u ng=1
 
 * CHARGE COMPENSATION
 * Each bypass switch leaves its channel charge on the filter capacitor when REFRESH ends,
-* which stepped the gates by about 0.1 mV and decayed with the filter's 3 us through every
+* which stepped the gates by about 0.1 mV and decayed with the filter's 5 to 6.5 us through every
 * updown run. A half-size dummy on the filtered side, driven in antiphase, takes it back.
 xdsrc vbsrcf rst vbsrcf vdda sg13_hv_pmos w=0.5u l=0.5u ng=1   ; half of xbsrc
 xdsnk vbsnkf rstb vbsnkf vssa sg13_hv_nmos w=0.5u l=0.5u ng=1  ; half of xbsnk

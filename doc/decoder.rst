@@ -77,23 +77,66 @@ two-flop synchroniser, so the flops leave reset on a clock edge.
 Verification
 ------------
 
-``tests/logic/pulse_decoder_tb.sv`` is a self-checking Icarus testbench. It rebuilds the
-schedule from a plain reference model for every sample and checks every output just after the
-edge that starts each slot, in the middle of the slot and just before the next edge. It also
-sums the pulses as an integrator would and compares the sum with the code at OUT, fails when
-an output moves between clock edges, when DIR moves anywhere but at the start of slot 0, or when
-up and dn are high together, and counts every output bit that is X or Z. The stimulus covers
-every step from -15 to +15, code 0, forced rebuilds of 0 to 8 units, more than 256 samples
-without code 0 (two refreshes forced by the counter), 1500 random codes and resets asserted in
-the middle of pulse trains and of REFRESH.
+``tests/logic/pulse_decoder_tb.sv`` is a self-checking Icarus testbench around the real-number
+model (``model/ishcidac_model.sv``), which instantiates the decoder unchanged. The model runs at
+its defaults, with every error and noise term zero and a unit of 0.1 V.
+
+- The held output must equal the sample's code times the unit from OUT to the next OUT. It is
+  read in the middle of every slot and compared within 1 uV, because a sum of real steps misses
+  the product by rounding.
+- Beside it the bench rebuilds the schedule from a plain reference for every sample and checks
+  REFRESH, UP, DN, DIR, OUT, TRACK and TAKE just after the edge that starts each slot, in the
+  middle of the slot and just before the next edge. With the error terms off, a forced refresh
+  one sample early still rebuilds the right level, so only this reference sees a wrong refresh
+  count.
+- It fails when an output or the held level moves between clock edges, when DIR moves anywhere
+  but at the start of slot 0, when up and dn are high together, or when REFRESH or a pulse falls
+  in slot 16 or later, and it counts every output bit that is X or Z.
+
+The stimulus covers every step from -15 to +15, code 0, forced rebuilds of 0 to 8 units, more
+than 256 samples without code 0 (two refreshes forced by the counter), code 0 in the 255th and in
+the 256th sample without one, 1500 random codes from a fixed seed and resets asserted in the
+middle of pulse trains and of REFRESH.
 
 ::
 
     tests/logic/run.sh             # exits non-zero on any failure
     tests/logic/run.sh --figures   # for signoff, which judges failures and unknown_outputs
 
-It ends with ``failures = 0``, ``unknown_outputs = 0`` and ``1480532 passed, 0 failed``
-(2207 samples, about 4 s, in the CI run of this state).
+Run on the revision that brought the model, it ends with ``failures = 0``,
+``unknown_outputs = 0`` and ``1846072 passed, 0 failed`` (2630 samples, 2616 OUT slots compared,
+about 4 s). With ``tests/faults/refresh_counter.patch`` applied to a copy it printed 357
+failures, all from the slot-by-slot reference and none from the held level.
+
+Flow
+----
+
+``flow/decoder.sh`` runs the kit's stock OpenROAD flow from ``$FLOW_HOME`` on
+``rtl/pulse_decoder.sv`` with its results in ``build/flow``. It is the command bench ``flow``
+(``no_corners``), so CI runs it.
+
+- The clock is 50.86 ns with 0.2 ns of uncertainty and 5 ns of input and output delay. The SDC
+  derates late paths by 1.05 and early ones by 0.95.
+- The flow times and repairs the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries
+  together, with 0.2 ns of hold margin.
+- The ihp-sg13g2 settings of the flow are a clock-tree cluster of 8 (the fanout limit of the
+  library), 0.48 um and 0.42 um routing tracks with a layer adjustment of 0.3, and filler cells
+  without decaps placed before detailed routing.
+- ``flow/figures.py`` prints ``setup_slack_ns`` and ``hold_slack_ns`` (the worse corner of
+  each) and ``violations`` (routing DRC, antenna nets and the slew, capacitance and fanout
+  counts). It fails when a report or key is missing or garbled, or when the worse corner does
+  not match the flow's own worst slack.
+- LVS is left out, because the flow's ``make lvs`` fails as installed. The kit's KLayout DRC
+  (``make drc``) is left out too. Run once by hand, it reported only the chip-level density
+  rules of Activ, GatPoly and the metals (15 items), which the chip's fill settles. The router
+  also skips the kit's LEF58 via-enclosure rules (warning DRT-0349), so its DRC count does not
+  cover them.
+
+A run took 1 minute 45 s on 2 threads, about 2.1 CPU-minutes. The routed decoder had 42.59 ns of
+setup slack (slow corner), 0.188 ns of hold slack (fast corner) and no violation.
+
+.. image:: decoder_layout.png
+   :width: 50%
 
 Co-simulation in ngspice
 ------------------------

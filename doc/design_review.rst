@@ -278,15 +278,28 @@ the schematic with the core extracted.
        drv's opening delay, where Newton fails under gear, so the
        staircase runs under trapezoidal integration (Design failures, Whole circuit).
        staircase_error, power and unit_step_typical are met again. The
-       cause of the gear stop (gear_stop) and the pads of the block
-       benches (block_bench_pads) are listed in signoff/pending.
+       cause of the gear stop (gear_stop) and the pads of the updown,
+       direction, trim, loops, startup, integrator and pulse_noise benches
+       (block_bench_pads) are listed in signoff/pending.
    * - Q
      - The refresh, updown and direction benches hold TRACK high.
-     - Open, listed in signoff/pending (track_schedule).
+     - The refresh bench and the model bench's decks drive TRACK on the
+       decoder's schedule and feed the supplies through the board model
+       with the decap leaf. The same change to the updown and direction
+       benches missed direction_residual on one mismatch sample (5.26 uV
+       at typical) and read -14.7 mV on one updown sample, so those two
+       benches still hold TRACK high. Open, listed in signoff/pending
+       (track_schedule).
    * - R
      - Start-up with an early reset ends the gate-filter bypass before
        the sink gate has settled.
-     - Open, listed in signoff/pending (early_reset).
+     - The pin table states a minimum rst_n low time of 15 us after
+       VDDA passes 90%, so the bias is ready before the bypass opens.
+       The startup bench drives drv's REFRESH input as the decoder does
+       and releases rst_n at that minimum at both ramps; the row reads
+       15.9 to 16.1 us over the three corners (``signoff sim`` of the
+       startup bench, schematic). A release 1 us after VDDA passes 90%
+       did not settle within the run (Design failures, Core and iref).
    * - S
      - updown_residual and direction_residual pass on 16 samples but not
        at 3 sigma.
@@ -296,7 +309,9 @@ the schematic with the core extracted.
      - Open, listed in signoff/pending (staircase_drift).
    * - U
      - Figures in documents and comments that the netlists contradict.
-     - Open, listed in signoff/pending (stated_figures).
+     - The gate filter's corner (near 31 kHz, 5 to 6.5 us), the load of
+       drv's reset drivers (50 to 75 fF) and the README are corrected.
+       drv.spice states each sizing reason once, over its group.
    * - V
      - CI would not finish on a 2-core machine.
      - Open, listed in signoff/pending (ci_cpu_time); .ci/run prints its
@@ -305,8 +320,53 @@ the schematic with the core extracted.
 Reading of the model plan
 -------------------------
 
-Findings W to AA concern the real-number model, its bench, the logic
-bench around it and the planted fault that moves the model. None of them
-is built yet, and each stands in signoff/pending under the row or part
-that it concerns (sndr, model_unit_step, logic_bench_model,
-fault_model_slip).
+These findings concern the real-number model, its bench, the logic bench
+around it and the planted fault that moves the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 62
+
+   * - #
+     - Case
+     - What covers it today
+   * - W
+     - A -3 dBFS tone set in volts overloads the coder at slow_cold.
+     - ``model/tone_tb.sv`` sets the tone in codes, 5.30 codes peak at
+       every corner, and the coder never clips. The model bench reads
+       273.6 mV rms at slow_cold, 377.4 mV at typical and 522.3 mV at
+       fast_hot (doc/model.rst).
+   * - X
+     - A frozen-noise draw on the output puts back what the offset
+       cancellation removes.
+     - REFRESH sets each side to its residual plus the charge trapped
+       through Cint (REFRESH_NOISE, from .noise of the REFRESH state), and
+       the frozen X difference (X_NOISE) only sets the charge per change
+       of direction, drawn once per refresh (doc/model.rst, Equations).
+   * - Y
+     - The model bench could not fit its CPU time.
+     - One steps deck from a DC point yields the four steps, the refresh
+       residual, the charge per change and the drift, and the transistor
+       train runs at reltol 1e-4. The bench took 8.1 to 8.8 CPU-minutes a
+       corner. Mismatch enters through ``make model-mismatch``, which is
+       not run yet.
+   * - Z
+     - The logic bench around the model could not see the refresh-counter
+       fault, and exact real comparison fails.
+     - ``tests/logic/pulse_decoder_tb.sv`` keeps its slot-by-slot
+       reference beside the model comparison and compares the held level
+       within 1 uV. The refresh-counter fault gave 357 failures, all from
+       the reference (doc/decoder.rst).
+   * - AA
+     - The suggested circuit faults move neither model row.
+     - ``tests/faults/buffer_nmos_tail.patch`` puts the gate of the NMOS
+       pair's tail in ota_buf on vssa, so only the PMOS pair works. The
+       buffer then compresses towards the top of its input range, which
+       the pedestal deck carries into the model as a cubic. With it the
+       model bench read 45.1, 52.1 and 57.2 dB at slow_cold, typical and
+       fast_hot (``signoff sim`` on a patched copy). Two slips that the
+       bench also carries moved the SNDR too little to be caught: the
+       sink gate-filter bypass left on (63.5 dB at slow_cold) and
+       ota_buf's input pairs at the same W/L with a sixteenth of the area
+       (61.8, 63.6 and 64.7 dB), and so did a hold side without its PMOS
+       switch (63.5, 64.9 and 65.9 dB).

@@ -79,12 +79,21 @@ Core and iref
   the drain references moved to 0.68 and 0.32 of VDDA (2.04 V and
   0.96 V) for cascode headroom. Both are now three-mirror amplifiers with
   the opposite input pair, at about 15 uA each.
-- With the 50 kHz gate filters the unit current took 29 us to come within
+- With the gate filters (near 31 kHz with the gates behind them) the unit current took 29 us to come within
   2% after a 1 us ramp (startup bench with the cells), because the sink
   filter also charges the trim-leg gates through the iref diode. The
   filter resistors are now shorted while REFRESH is high, which includes
   reset, and the start-up takes 7.0 and 10.3 us at typical (1 us and
   100 us ramps).
+- The bypass follows REFRESH, so a reset released early ends it before
+  the sink gate has settled. With rst_n released 1 us after VDDA passed
+  90% (REFRESH from drv, ending 18 slots later as the decoder ends it),
+  the unit current was still moving 30 us later after a 1 us ramp, and
+  settled in 19.3 us after a 100 us ramp, at typical. A release at 10 us
+  gave 15.3 us. The pin table now asks rst_n to stay low for 15 us after
+  VDDA passes 90%. The startup bench releases it there, and the row then
+  reads 15.9 to 16.1 us at the three corners, set by the current step
+  of the reset switches when REFRESH ends.
 - The staircase read 0.94% FS at typical, all of it in the last sample:
   a refresh from -8 left 7 mV on the output. TRACK rose on the clock edge
   that ends REFRESH, and the hold capacitors, still at the last held
@@ -119,7 +128,7 @@ Core and iref
      cell currents were still settling. The bypass switches of the gate
      filters leave their channel charge on the 10 pF filter capacitors
      when REFRESH ends: the gates stepped by +97 uV (source) and -148 uV
-     (sink) and decayed with the filter's 3 us. With the bypass switches
+     (sink) and decayed with the filter's 5 to 6.5 us. With the bypass switches
      removed the residual read -0.070 mV at typical (from -0.243 mV).
      Half-size dummy switches on the filtered side, driven in antiphase,
      leave -4 and -38 uV, and the updown residual without mismatch reads
@@ -270,6 +279,17 @@ Benches
   startup bench stopped at 1.4 to 1.5 V of VDDA with a timestep too small,
   which xref alone caused. The staircase keeps the clock running from the
   start, and the startup bench limits the step to 5 ns.
+- The updown and direction benches were given TRACK on the decoder's
+  schedule (low through every train, high for a slot after it), the board
+  supply feed with the decap leaf, logic pads and KLU. Without mismatch
+  both stayed inside their rows at every corner once TRACK started high at
+  the DC point (with the hold open there, fast_hot fell back to a
+  transient operating point and read 7.9 mV on updown and 15.2 uV on
+  direction). Over the 16 samples at typical, direction read -5.26 to
+  +1.24 uV, with sample 8 over the 5 uV row, and updown sample 9 read
+  -14.7 mV where the other samples run read at most 0.12 mV. The change
+  was not taken for these two benches, and the cause is listed
+  (track_schedule). The refresh bench kept it.
 
 Whole circuit
 -------------
@@ -311,6 +331,33 @@ Whole circuit
   the 1 Ohm of routing, and the time step followed it. The bond wire in the
   benches is now its resistance alone, which leaves out a resonance near
   160 MHz with the decoupling, far outside the audio band.
+- Three more solver settings were tried on the staircase deck, and none
+  is kept. Under trapezoidal integration with KLU the run at typical
+  stopped at 42.2 us with a time step too small, after 11.4 minutes. Under
+  trapezoidal integration at reltol 1e-4 it stopped at 10.8 us on drv's
+  clock node ck. Under gear with KLU the run at fast_hot stopped at
+  37.62 us, where gear with the sparse solver stops, so the gear stop does
+  not come from the linear solver.
+
+Model
+-----
+
+- The plan's noise budget has no line for flicker noise. The model bench's
+  .noise of the held output put 111.5 uV in band at slow_cold below
+  9.6 kHz, most of it from the 2 by 2 um input pairs of ota_buf, about as
+  much as the pulse charge noise (99.2 uV). A white draw a sample would
+  have spread it up to 307 kHz, so the model draws it through a one-pole
+  low pass (HOLD_NOISE_LOW). The sndr row holds at 63.45 dB at slow_cold,
+  and the stretch target of 66 dB is missed at slow_cold and typical
+  (listed).
+- The transistor unit step of the model bench read 0.8% high at slow_cold
+  at reltol 1e-3, the staircase's setting, against reltol 1e-4, where the
+  model agreed within 0.01%. The train deck runs at 1e-4.
+- The first circuit slips tried as the planted fault of the model moved
+  its SNDR by less than 2 dB: the sink gate-filter bypass left on, a hold
+  side without its PMOS switch, and ota_buf's input pairs at the same W/L
+  with a sixteenth of the area. The fault that is kept turns off the NMOS
+  input pair of ota_buf (doc/design_review.rst, finding AA).
 
 Drawn core
 ----------

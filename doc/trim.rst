@@ -69,24 +69,44 @@ Lines starting with ``#`` list each reading in the order of the search and the t
 Status
 ------
 
-Schematic, run with ``signoff sim`` and ``signoff run`` on one thread a run, after each trim leg
-became one long device (see the design failures).
+The core is simulated from its extracted layout (capacitance only) and the other blocks from
+their schematics. In the clean-clone CI run of commit b13a6b9 the search picked code 8 without
+mismatch at typical, slow_cold and fast_hot (0.011%, 0.038% and 0.026%), and the 16 mismatch
+samples at typical read 0.014% to 0.095%. Every transient check agreed with its operating point
+within 0.02%. The trim0 step is about 0.19% at typical.
 
-============================ ====== ============ ============== ========
-run                          code   imbalance    code 8         run time
-============================ ====== ============ ============== ========
-typical, no mismatch         6      -0.002%      -0.383%        6 s
-slow_cold, no mismatch       6      +0.089%      -0.291%        4 s
-fast_hot, no mismatch        6      -0.055%      -0.437%        4 s
-typical, 16 samples          --     0.002% to    --             4 to 10 s
-                                    0.087%
-============================ ====== ============ ============== ========
+Temperature
+-----------
 
-Every transient agreed with its operating point within 0.002%. Readings repeat within about
-0.002% when ngspice reaches the same point by another route (Newton from the nodesets or source
-stepping). The trim0 step is about 0.19% at typical.
+The trim is found once, at 27 C. We ran the search at typical (tt, 3.3 V) at 0 C, 27 C and 85 C
+on the 16 mismatch samples and without mismatch (``signoff sim signoff/ishcidac.toml trim
+--corner typical --samples 16 --at temp=0,27,85`` on the revision that added this section,
+extracted core) and read, at each temperature, the imbalance of the code that
+the search picked at 27 C. The search visits that code at every temperature, so no extra
+reading is needed.
 
-The imbalance_trimmed row holds at typical under mismatch on the schematic. The extracted core
-is not drawn yet. Nominal sits near code 6 and not at code 8 at every corner, and before the leg
-change one sample of 16 needed code 1, so the range has little margin on that side. Rescaling
-the iref sink branch to centre code 8 is still open.
+============ ====== ============ ============ ============
+sample       code   at 0 C       at 27 C      at 85 C
+============ ====== ============ ============ ============
+nominal      8      -0.018%      -0.011%      +0.027%
+1            7      +0.063%      +0.065%      +0.093%
+2            9      -0.066%      -0.068%      -0.046%
+3            9      -0.089%      -0.085%      -0.054%
+4            8      +0.014%      +0.013%      +0.039%
+5            8      +0.037%      +0.046%      +0.089%
+6            8      -0.044%      -0.032%      +0.016%
+7            7      -0.030%      -0.014%      +0.043%
+8            8      +0.021%      +0.037%      +0.097%
+9            5      -0.001%      +0.023%      +0.095%
+10           4      +0.047%      +0.077%      +0.159%
+11           7      +0.050%      +0.072%      +0.141%
+12           8      -0.089%      -0.074%      -0.021%
+13           10     +0.049%      +0.042%      +0.053%
+14           7      +0.012%      +0.024%      +0.071%
+15           8      +0.041%      +0.051%      +0.095%
+16           7      +0.097%      +0.095%      +0.114%
+============ ====== ============ ============ ============
+
+The worst is 0.159% at 85 C (sample 10), inside the 0.2% of the imbalance row, so a trim found
+at room temperature holds over the temperature range at typical. The drift is mostly towards a
+short sink at 85 C.

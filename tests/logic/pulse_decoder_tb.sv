@@ -1,6 +1,6 @@
 `timescale 1ns/1ps
 
-// Self-checking testbench of the pulse decoder against its slot schedule.
+// Self-checking testbench of the pulse decoder inside the real-number model.
 module pulse_decoder_tb;
 
   localparam real PERIOD = 50.8626;   // 19.6608 MHz
@@ -8,13 +8,20 @@ module pulse_decoder_tb;
   localparam int  SLOTS  = 32;
   localparam int  SHOWN  = 20;        // failures printed in full
 
+  // The model runs at its defaults, every error and noise term zero, so one unit is
+  // STEP_UP_P - STEP_UP_N. Its held level is a sum of real steps, which misses code times
+  // the unit by rounding, so it is compared within a tolerance far below a unit.
+  localparam real UNIT      = 0.1;     // V
+  localparam real TOLERANCE = 1.0e-6;  // V
+
   // DEVICE UNDER TEST
   logic       clk = 1'b0;
   logic       rst_n;
   logic [3:0] code = 4'd0;
   logic       up, dn, dir, refresh, out, track, take;
+  real        intp, intn, held;
 
-  pulse_decoder dut (.*);
+  ishcidac_model dut (.*);
 
   // CLOCK
   realtime last_rise = 0.0;
@@ -59,6 +66,7 @@ module pulse_decoder_tb;
   // COVERAGE
   bit      step_seen[-15:15];
   bit      forced_size_seen[0:8];
+  bit      zero_seen[255:256];           // code 0 in the 255th or 256th sample without one
   int      counter_refreshes = 0;
   int      code_zero_refreshes = 0;
   int      resets_in_run = 0;
@@ -74,6 +82,8 @@ module pulse_decoder_tb;
     bit  by_counter;
 
     by_counter = !fresh && samples_since_refresh + 1 == 256;
+    if (value == 0 && !fresh && samples_since_refresh + 1 >= 255 && samples_since_refresh + 1 <= 256)
+      zero_seen[samples_since_refresh + 1] = 1'b1;
     if (value == 0) begin
       clear = 1'b1;
       count = 0;
@@ -183,26 +193,38 @@ module pulse_decoder_tb;
     check_outputs();
   end
 
-  // UNIT STEPS
-  // The pulses are summed as the integrators would sum them, and the sum must
-  // equal the sample's code when OUT is high.
-  int level = 0;
+  // HELD LEVEL
+  // The held level takes the sample's code times the unit on the edge that starts slot 16 and
+  // keeps it until the next sample's OUT. It is read in the middle of every slot.
+  real want_held = 0.0;
+  int  outs_compared = 0;
+
+  always @(negedge rst_n) want_held = 0.0;
 
   always @(negedge clk) begin
-    if (refresh === 1'b1) level = 0;
-    if (up === 1'b1) level++;
-    if (dn === 1'b1) level--;
-    if (out === 1'b1) begin
-      if (level == sample_code) passed++;
-      else fail($sformatf("the pulses sum to %0d at OUT, the code is %0d", level, sample_code));
-    end
+    if (!in_reset && slot == 16) want_held = sample_code * UNIT;
+    if (held - want_held <= TOLERANCE && want_held - held <= TOLERANCE) passed++;
+    else fail($sformatf("held is %.9f V, expected %.9f V (slot %0d)", held, want_held, slot));
+    if (out === 1'b1) outs_compared++;
   end
+
+  // SCHEDULE WINDOW
+  // REFRESH and every pulse lie in slots 1 to 15, so with OUT in slot 16 a sample's work
+  // fits in 17 slots.
+  always @(negedge clk)
+    if (!in_reset && slot >= 16 && (refresh === 1'b1 || up === 1'b1 || dn === 1'b1))
+      fail($sformatf("REFRESH or a pulse in slot %0d", slot));
 
   // REGISTERED OUTPUTS
   // An output may move only on a rising clock edge or when reset is asserted.
   always @(up or dn or dir or refresh or out or track or take) begin
     if ($realtime != last_rise && $realtime != last_reset)
       fail("an output moved between clock edges");
+  end
+
+  always @(held) begin
+    if ($realtime != last_rise && $realtime != last_reset)
+      fail("held moved between clock edges");
   end
 
   always @(dir) begin
@@ -237,6 +259,18 @@ module pulse_decoder_tb;
 
   task automatic random_code(output int value, input bit allow_zero);
     do value = draw(16) - 8; while (!allow_zero && value == 0);
+  endtask
+
+  // Random codes other than 0 up to the given sample since the last refresh, which gets
+  // code 0. The count is read just before slot 0, when every sample sent so far is planned.
+  task automatic zero_in_sample(input int position);
+    int value;
+    do begin
+      do @(negedge clk); while (!next_is_slot0);
+      if (samples_since_refresh + 1 == position) value = 0;
+      else random_code(value, 1'b0);
+      code = 4'(value);
+    end while (value != 0);
   endtask
 
   int value_list[16] = '{0, 3, 0, -3, 7, -8, 7, 0, 0, -1, 1, 1, 0, -8, 0, 7};
@@ -291,6 +325,11 @@ module pulse_decoder_tb;
       send(value);
     end
 
+    // code 0 in the 255th and then in the 256th sample without one
+    zero_in_sample(255);
+    zero_in_sample(256);
+    send(3);
+
     // reset in the middle of REFRESH, first sample rebuilds 7
     send(0);
     repeat (5) @(posedge clk);
@@ -322,9 +361,13 @@ module pulse_decoder_tb;
     if (code_zero_refreshes == 0) fail("code 0 never ran");
     if (counter_refreshes < 2) fail("fewer than two refreshes forced by the 256-sample counter");
     if (resets_in_run < 2) fail("fewer than two resets in a running sample");
+    if (!zero_seen[255]) fail("code 0 never ran in the 255th sample without one");
+    if (!zero_seen[256]) fail("code 0 never ran in the 256th sample without one");
+    if (outs_compared < samples - resets_in_run - 1) fail("held was compared at too few OUT slots");
 
     $display("samples = %0d", samples);
     $display("counter_refreshes = %0d", counter_refreshes);
+    $display("outs_compared = %0d", outs_compared);
     $display("failures = %0d", failed);
     $display("unknown_outputs = %0d", unknown);
     $display("%0d passed, %0d failed", passed, failed);

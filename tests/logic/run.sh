@@ -11,7 +11,8 @@ fi
 
 # COMPILE
 mkdir -p build/logic
-iverilog -g2012 -Wall -o build/logic/pulse_decoder_tb.vvp rtl/pulse_decoder.sv tests/logic/pulse_decoder_tb.sv
+iverilog -g2012 -Wall -o build/logic/pulse_decoder_tb.vvp \
+  rtl/pulse_decoder.sv model/ishcidac_model.sv tests/logic/pulse_decoder_tb.sv
 
 # RUN
 vvp -n build/logic/pulse_decoder_tb.vvp | tee build/logic/run.log

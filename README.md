@@ -12,7 +12,7 @@ ishcidac is the audio DAC back end of a hearing and wearable chip on IHP SG13G2.
    xref (ota_buf follower of VCM: DUMP and the virtual grounds during REFRESH)
 ```
 
-The main devices of the source and sink run at gm/I near 2.2, fed through 50 kHz rppd and cap_cmim filters that are bypassed while REFRESH is high. A cascode sits between each regulated drain and its window and dump pair, so no cell node floats. During REFRESH each integrator amplifier is a follower and its virtual ground is held from xref, so its storage capacitor and Cint keep the same offset sample, and both virtual grounds come out of REFRESH at the same level.
+The main devices of the source and sink run at gm/I near 2.2, fed through rppd and cap_cmim filters near 31 kHz that are bypassed while REFRESH is high. A cascode sits between each regulated drain and its window and dump pair, so no cell node floats. During REFRESH each integrator amplifier is a follower and its virtual ground is held from xref, so its storage capacitor and Cint keep the same offset sample, and both virtual grounds come out of REFRESH at the same level.
 
 ## Results
 
@@ -52,7 +52,7 @@ bash .ci/run      # installs what the project uses, then runs the tests and sign
 make main         # the whole circuit at the typical corner, printing its figures
 ```
 
-Longer runs are make targets outside CI: `make crossings` (each block's shortest bench at the crossings of the ranges, `doc/crossings.rst`) and `make direction-schedule` (codes 1 and 2 alternating for 32 samples on the decoder's schedule). `make layout` draws the core into `build/layout/core.gds`.
+Longer runs are make targets outside CI: `make crossings` (each block's shortest bench at the crossings of the ranges, `doc/crossings.rst`), `make direction-schedule` (codes 1 and 2 alternating for 32 samples on the decoder's schedule), `make model-mismatch` (the model bench on the 16 mismatch samples at typical), `make offset-sweep` (the updown residual against a forced ota_int offset) and `make power-blocks` (supply power of each block at typical). `make flow` runs the decoder through the stock OpenROAD flow in `$FLOW_HOME`, which CI also does as the bench `flow`. `make layout` draws the core into `build/layout/core.gds`. The datasheet's row tables and curves come from the outputs of a run by `scripts/datasheet.py`, `scripts/plots.py` and `scripts/model_plot.py`; the last two need matplotlib, which CI does not install.
 
 `make test` runs the unit tests (pytest), the Icarus decoder bench, `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. The CI run on a clean clone of commit b13a6b9 (8 cores, empty HOME) passed with SIGNOFF OPEN on both configurations in 49 minutes and 316 CPU-minutes, while two decoder-schedule runs shared the machine for its first 35 minutes. Most of it is the three staircase runs, the 19 updown runs (about 6.5 minutes each) and the 19 direction runs (about 3.7 minutes each).
 
@@ -71,7 +71,7 @@ The project needs the `signoff` command, which is installed on the machine and j
 | vdda, vssa | supply | 3.0 to 3.6 V | analog supply |
 | vddd, vssd | supply | 1.08 to 1.32 V | decoder and level shifter inputs |
 | clk | input | VDDD | 19.6608 MHz slot clock, must run while rst_n is high; duty cycle 48 to 52%; jitter of the low-phase width at most 2 ps rms |
-| rst_n | input | VDDD | asynchronous reset, active low |
+| rst_n | input | VDDD | asynchronous reset, active low; at power-up held low for at least 15 us after VDDA passes 90% |
 | code[3:0] | input | VDDD | two's complement code, registered at the start of slot 0 |
 | take | output | VDDD | high in slot 31, next code wanted |
 | trim[3:0] | input | VDDA, static | sink trim, 8 is the middle |
@@ -84,12 +84,17 @@ The project needs the `signoff` command, which is installed on the machine and j
 |---|---|
 | `circuits/` | one leaf subcircuit a file; `ishcidac.spice` is the top netlist, `decoder_cosim.spice` runs the decoder in d_cosim behind the kit's buffers |
 | `rtl/pulse_decoder.sv` | the pulse decoder (`doc/decoder.rst`) |
+| `model/` | the real-number model (`ishcidac_model.sv`, with the decoder inside), the coder and the tone testbench (`doc/model.rst`) |
+| `flow/decoder.sh` | the decoder through the stock OpenROAD flow, a command bench (`doc/decoder.rst`) |
 | `layout/core.py` | the drawn core, a klayout.db script (`doc/core.rst`); `layout/snapshot.py` renders its picture |
 | `benches/` | ngspice decks run by `signoff`; `board.spice` holds the pads, supply feeds and load of the whole-circuit decks |
 | `scripts/trim_search.py` | the documented trim search, a command bench (`doc/trim.rst`) |
 | `scripts/staircase.py`, `scripts/direction_schedule.py` | figures of the whole-circuit runs |
+| `scripts/model_bench.py`, `scripts/sndr.py` | the model bench and its SNDR measurement |
+| `scripts/datasheet.py`, `scripts/plots.py`, `scripts/model_plot.py` | the row tables and curves of the datasheet, from the outputs of a run |
 | `signoff/` | the configurations (`ishcidac.toml` of kind models, `core.toml` of kind analog), the locked limits, the pending list and the crossing corners |
 | `tests/` | pytest tests of the measurement scripts, the Icarus decoder bench and the planted faults |
+| `doc/datasheet.rst` | the datasheet: pins, conditions, every row at each corner with its source |
 | `doc/design_review.rst` | review findings of the plan and what covers each |
 | `doc/failures.rst` | design failures met, with cause and fix |
 | `doc/crossings.rst` | the crossing runs |
