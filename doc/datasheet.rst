@@ -27,19 +27,19 @@ time in every sample.
 Pins
 ----
 
-========== ========= ========== ==========================================================
-pin        direction domain     meaning
-========== ========= ========== ==========================================================
-vdda, vssa supply    3.0-3.6 V  analog supply
-vddd, vssd supply    1.08-1.32 V decoder and level shifter inputs
-clk        input     VDDD       19.6608 MHz slot clock, running while rst_n is high
-rst_n      input     VDDD       asynchronous reset, active low
-code[3:0]  input     VDDD       two's complement code, registered at the start of slot 0
-take       output    VDDD       high in slot 31, next code wanted
-trim[3:0]  input     VDDA       sink trim, static, 8 is the middle
-outp, outn output    analog     held differential output around VCM
-vcm        output    analog     common-mode reference, for gates only
-========== ========= ========== ==========================================================
+=========== ========== ============ ==========================================================
+pin         direction  domain       meaning
+=========== ========== ============ ==========================================================
+vdda, vssa  supply     3.0-3.6 V    analog supply
+vddd, vssd  supply     1.08-1.32 V  decoder and level shifter inputs
+clk         input      VDDD         19.6608 MHz slot clock, running while rst_n is high
+rst_n       input      VDDD         asynchronous reset, active low
+code[3:0]   input      VDDD         two's complement code, registered at the start of slot 0
+take        output     VDDD         high in slot 31, next code wanted
+trim[3:0]   input      VDDA         sink trim, static, 8 is the middle
+outp, outn  output     analog       held differential output around VCM
+vcm         output     analog       common-mode reference, for gates only
+=========== ========== ============ ==========================================================
 
 Operating conditions
 --------------------
@@ -59,4 +59,93 @@ load                            40 kOhm between outp and outn, 10 pF on each sid
 supply decoupling               on chip, 506 pF on VDDA and 101 pF on VDDD
 =============================== ==========================================================
 
-ROWS_PLACEHOLDER
+Rows
+----
+
+Every row of the specification and of the project is run at typical (tt, 3.3 V, 27 C),
+slow_cold (ss, 3.0 V, 0 C) and fast_hot (ff, 3.6 V, 85 C), each figure the worst at that
+corner. The table is made by ``scripts/datasheet.py`` from ``spec/values.csv`` of the clean-clone CI run of commit 696507f and
+the run logs of its mismatch samples. Sampled rows give the worst of 16 fixed-seed mismatch
+samples at typical, with the mean, sigma and 3 sigma of the signed figure. signoff labels every
+figure of this configuration as schematic. Where a bench simulates the core, the core is its
+extracted layout (capacitance only), and the source column says so. The model rows come from
+the real-number model with its parameters from those simulations at the same corner.
+
+.. include:: datasheet_rows.rst
+
+The core's own row, the charge moved per change of direction with the virtual grounds 5 mV
+apart, is judged by ``signoff/core.toml`` on the extracted core alone: 0.101, 0.099 and 0.103 fC at typical, slow_cold and fast_hot against 0.02 fC, missed and listed.
+
+Full scale
+----------
+
+The unit step follows VDDA/(R C) over the corners, and the coder's full scale is set in codes,
+so the output full scale (15 units) moves with it. The figures are the staircase's unit steps
+in the clean-clone CI run of commit 696507f (schematic, core extracted).
+
+========== ============ ============ ====================
+corner     unit step    of typical   full scale, 15 units
+========== ============ ============ ====================
+typical    101.04 mV    1.000        1.516 V
+slow_cold  72.41 mV     0.717        1.086 V
+fast_hot   140.93 mV    1.395        2.114 V
+========== ============ ============ ====================
+
+Trim
+----
+
+The documented search (doc/trim.rst) picks code 8 without mismatch at every corner. A code found
+at 27 C holds over temperature: on the 16 mismatch samples at typical, the imbalance at the
+code found at 27 C reads at most 0.097% at 0 C and 0.159% at 85 C, against 0.2% (doc/trim.rst,
+Temperature, extracted core).
+
+Power
+-----
+
+``make power-blocks`` runs three samples on the decoder's schedule at typical (1.3 pulses a
+sample) with each block on a supply probe of its own (``benches/power_blocks.sp``, schematic
+with the core extracted, on the revision that added it). The decoder's own power is not
+simulated.
+
+================================ ==========
+block                            uW
+================================ ==========
+drv                              72
+references (vcmgen, bias, iref,  493
+gate filters, xref)
+regulating amplifiers            109
+core                             62
+integrator amplifiers (2)        764
+hold and output buffers (2)      754
+total                            2253
+================================ ==========
+
+The whole-circuit staircase gives 2.27 mW in the clean-clone CI run of commit 696507f, against 2.5 mW.
+
+Curves
+------
+
+``scripts/plots.py`` draws the held staircase at the three corners against the ideal from the
+staircase runs of the clean-clone CI run of commit 696507f. The spectrum is the model's at slow_cold, the worst corner, from
+``scripts/model_plot.py`` (doc/model.rst). The layouts are rendered by ``layout/snapshot.py``.
+
+.. image:: staircase.png
+   :width: 80%
+
+.. image:: model_spectrum.png
+   :width: 80%
+
+.. image:: core_layout.png
+   :width: 100%
+
+.. image:: decoder_layout.png
+   :width: 50%
+
+Open items
+----------
+
+Rows that are not met and parts not yet built are listed in ``signoff/pending``, which CI
+prints. At this revision they include the pulse charge noise estimate (16.8 to 20.5 uV against
+16 uV), the core's charge per change of direction (0.099 to 0.103 fC against 0.02 fC), the
+stretch SNDR of 66 dB (met at fast_hot only), the staircase at the fast_hot_low crossing, and
+TRACK on the decoder's schedule in the updown and direction benches.

@@ -303,7 +303,11 @@ the schematic with the core extracted.
    * - S
      - updown_residual and direction_residual pass on 16 samples but not
        at 3 sigma.
-     - Open, listed in signoff/pending (sampled_margins).
+     - doc/datasheet.rst gives mean, sigma and 3 sigma of the signed
+       figure of every sampled row, from the clean-clone CI run of
+       696507f. The numerical spread of the updown bench is still over a
+       tenth of its margin. Open, listed in signoff/pending
+       (sampled_margins).
    * - T
      - The staircase residual drifts with time.
      - Open, listed in signoff/pending (staircase_drift).
@@ -314,8 +318,9 @@ the schematic with the core extracted.
        drv.spice states each sizing reason once, over its group.
    * - V
      - CI would not finish on a 2-core machine.
-     - Open, listed in signoff/pending (ci_cpu_time); .ci/run prints its
-       wall time.
+     - .ci/run prints its CPU time beside the wall time. The clean-clone
+       CI of 696507f took 305 CPU-minutes with the model bench and the
+       flow. Open, listed in signoff/pending (ci_cpu_time).
 
 Reading of the model plan
 -------------------------

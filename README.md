@@ -16,32 +16,34 @@ The main devices of the source and sink run at gm/I near 2.2, fed through rppd a
 
 ## Results
 
-The whole circuit runs on transistors with the decoder in Icarus through d_cosim. The figures below come from the CI run (`bash .ci/run`) on a clean clone of commit b13a6b9 (8 cores, empty HOME). The core is simulated from its extracted layout (capacitance only) and every other block from its schematic, so the updown, trim, refresh, direction and staircase figures are on the extracted core. Corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, 0 C) and fast_hot (ff, 3.6 V, 85 C). Rows that are not met, and parts that are not built, are listed in `signoff/pending`, which CI prints.
+The whole circuit runs on transistors with the decoder in Icarus through d_cosim. The figures below come from the CI run (`bash .ci/run`) on a clean clone of commit 696507f (8 cores, empty HOME). `doc/datasheet.rst` gives every row with its margin, source and the statistics of the sampled rows. The core is simulated from its extracted layout (capacitance only) and every other block from its schematic, so the updown, trim, refresh, direction and staircase figures are on the extracted core. Corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, 0 C) and fast_hot (ff, 3.6 V, 85 C). Rows that are not met, and parts that are not built, are listed in `signoff/pending`, which CI prints.
 
 | row | limit | typical | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| updown_residual | <= 0.2 mV, 16 samples | -0.131 to -0.035 | | | met |
-| updown_residual_nominal | <= 0.2 mV | 0.074 | 0.030 | 0.147 | met |
+| updown_residual | <= 0.2 mV, 16 samples | -0.148 to -0.027 | | | met |
+| updown_residual_nominal | <= 0.2 mV | 0.102 | 0.022 | 0.130 | met |
 | imbalance_trimmed | <= 0.2 %, 16 samples | 0.014 to 0.095 | | | met |
 | imbalance_trimmed_nominal | <= 0.2 % | 0.011 (code 8) | 0.038 (code 8) | 0.026 (code 8) | met |
 | integrator_gain | >= 60 dB | 94.1 | 94.7 | 91.3 | met (schematic) |
 | integrator_ugb | >= 10 MHz | 17.8 | 14.5 | 21.6 | met (schematic) |
 | integrator_pm | >= 55 deg | 72.3 | 73.5 | 71.1 | met (schematic) |
-| refresh_residual | <= 1 mV | 0.0001 | 0.0007 | 0.0001 | met |
+| refresh_residual | <= 1 mV | 0.0001 | 0.0008 | 0.0001 | met |
 | staircase_error | <= 0.5 % FS | 0.161 | 0.109 | 0.069 | met (trapezoidal integration) |
 | unit_step_typical | 97 to 103 mV | 101.04 | | | met |
 | power | <= 2.5 mW | 2.27 | | | met |
 | loop_pm, worst loop (iref) | >= 55 deg | 66.0 | 68.0 | 65.6 | met |
-| startup, ramp 1 us / 100 us | <= 20 us | 12.0 / 11.6 | 14.5 / 12.3 | 10.4 / 11.1 | met |
+| startup, ramp 1 us / 100 us, rst_n released at 15 us | <= 20 us | 15.9 / 15.9 | 16.1 / 15.9 | 15.9 / 15.9 | met (schematic) |
 | direction_residual | <= 5 uV, 16 samples | -4.38 to +0.99 | | | met |
 | direction_residual_nominal | <= 5 uV | 1.06 | 0.61 | 1.75 | met |
 | pulse_charge_noise | <= 16 uV, estimate from .noise | 18.3 | 16.8 | 20.5 | missed, pending (schematic) |
 | core direction_charge (signoff/core.toml) | <= 0.02 fC | 0.099 to 0.103 over the corners | | | missed, pending (extracted core alone) |
 | logic_bench, logic_reset | 0 | 0, 0 | | | met |
-| sndr, sndr_stretch, model_unit_step | | not run | | | pending, model not built |
-| flow_setup, flow_hold, flow_violations | | not run | | | pending, flow script not built |
+| sndr | >= 60 dB | 65.10 | 63.45 | 66.18 | met (model) |
+| sndr_stretch | >= 66 dB, stretch | 65.10 | 63.45 | 66.18 | missed at typical and slow_cold, listed (model) |
+| model_unit_step | <= 2 % | 0.038 | 0.008 | 0.016 | met (model against transistors) |
+| flow_setup, flow_hold, flow_violations | >= 0 ns, >= 0 ns, 0 | 42.59, 0.188, 0 | | | met (routed decoder, slow and fast corners) |
 
-Samples are fixed-seed mismatch draws at the typical corner. The nominal rows are the project's own, and run the sampled benches without mismatch at every corner. The staircase figures of the CI run are identical to those of `signoff sim` runs of the same deck before it. The whole-circuit decks feed every pin through a pad and the supplies through a board bypass and the bond wire (`benches/board.spice`). The staircase runs under trapezoidal integration, because under gear it stops with a time step too small on the opening edge of drv's dump-off stages at fast_hot and at two crossings, a stop whose cause is listed as not found. Under gear the staircase read 0.017 % FS at typical and 0.120 % FS at slow_cold. The direction and pulse-noise runs and the decoder-schedule run are described in `doc/direction.rst`. `tests/faults/refresh_counter.patch` is caught by the logic bench, `tests/faults/regamp_inverted_pair.patch` by the loops bench and `tests/faults/capacitor_via.patch` by LVS of the drawn core.
+Samples are fixed-seed mismatch draws at the typical corner. The nominal rows are the project's own, and run the sampled benches without mismatch at every corner. The staircase figures of the CI run are identical to those of `signoff sim` runs of the same deck before it. The whole-circuit decks feed every pin through a pad and the supplies through a board bypass and the bond wire (`benches/board.spice`). The staircase runs under trapezoidal integration, because under gear it stops with a time step too small on the opening edge of drv's dump-off stages at fast_hot and at two crossings, a stop whose cause is listed as not found. Under gear the staircase read 0.017 % FS at typical and 0.120 % FS at slow_cold. The direction and pulse-noise runs and the decoder-schedule run are described in `doc/direction.rst`. `tests/faults/refresh_counter.patch` is caught by the logic bench, `tests/faults/regamp_inverted_pair.patch` by the loops bench, `tests/faults/buffer_nmos_tail.patch` by the model's SNDR and `tests/faults/capacitor_via.patch` by LVS of the drawn core. The updown figures moved by up to 0.03 mV from the run of b13a6b9 once the deck gained a 0 V source at the negative amplifier's input for the offset sweep, which is within the bench's numerical spread of 0.05 mV. The model rows come from the real-number model (`doc/model.rst`), whose parameters the model bench simulates at the same corner on the extracted core. The startup row releases rst_n 15 us after VDDA passes 90%, the minimum that the pin table states, and reads the current step of the reset switches when REFRESH ends.
 
 ## Running it
 
@@ -54,7 +56,7 @@ make main         # the whole circuit at the typical corner, printing its figure
 
 Longer runs are make targets outside CI: `make crossings` (each block's shortest bench at the crossings of the ranges, `doc/crossings.rst`), `make direction-schedule` (codes 1 and 2 alternating for 32 samples on the decoder's schedule), `make model-mismatch` (the model bench on the 16 mismatch samples at typical), `make offset-sweep` (the updown residual against a forced ota_int offset) and `make power-blocks` (supply power of each block at typical). `make flow` runs the decoder through the stock OpenROAD flow in `$FLOW_HOME`, which CI also does as the bench `flow`. `make layout` draws the core into `build/layout/core.gds`. The datasheet's row tables and curves come from the outputs of a run by `scripts/datasheet.py`, `scripts/plots.py` and `scripts/model_plot.py`; the last two need matplotlib, which CI does not install.
 
-`make test` runs the unit tests (pytest), the Icarus decoder bench, `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. The CI run on a clean clone of commit b13a6b9 (8 cores, empty HOME) passed with SIGNOFF OPEN on both configurations in 49 minutes and 316 CPU-minutes, while two decoder-schedule runs shared the machine for its first 35 minutes. Most of it is the three staircase runs, the 19 updown runs (about 6.5 minutes each) and the 19 direction runs (about 3.7 minutes each).
+`make test` runs the unit tests (pytest), the Icarus logic bench around the model, `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. The CI run on a clean clone of commit 696507f (8 cores, empty HOME) passed with SIGNOFF OPEN on both configurations in 58 minutes and 305 CPU-minutes, while other simulations shared the machine, and caught all four planted faults. Most of it is the three staircase runs, the 19 updown runs, the 19 direction runs, the model bench at three corners (about 8.5 CPU-minutes each) and its fault, which reruns it at three corners.
 
 ## Sign-off
 
