@@ -10,10 +10,11 @@ whole-circuit staircase with the decoder in d_cosim
 
 * SUPPLIES
 * Both supplies ramp up in 1 us with rst_n low, and the run starts from zero without an
-* operating point. The circuit has about 24 us before the first sample, because the sink
-* bias slews onto its gate filter during reset and comes within 0.1 mV only after about
-* 20 us. A clock held low through the supply ramp left ngspice with a timestep too small
-* near 1.4 V of VDDA, so the clock runs from the start.
+* operating point. The first sample starts 500 slots (25.4 us) in. The sink bias slews onto
+* its gate filter during reset and is the last reference to settle, within 0.1 mV (0.02% of
+* the sink current) after 20.8 us at typical and 24.1 us at slow_cold. A start at 420 slots
+* left 0.43 mV on it at slow_cold. A clock held low through the supply ramp left ngspice
+* with a timestep too small near 1.4 V of VDDA, so the clock runs from the start.
 vvdda supa 0 pwl(0 0 1u {vdd})
 vvddd supd 0 pwl(0 0 1u {vddd})
 

@@ -10,41 +10,46 @@ updown residual after four cycles of 15 UP and 15 DOWN pulses
 * SUPPLIES
 * The run starts from a DC point with REFRESH high, so the offset of each ota_int is already
 * stored when REFRESH ends in slot 4.
-vsup supply 0 {vdd}
-rsup supply vdda 1
-vsupd supplyd 0 {vddd}
-rsupd supplyd vddd 1
+vsup supa 0 {vdd}
+vsupd supd 0 {vddd}
+.include benches/supply.spice
 
 * BENCH PATTERN
-* REFRESH in slots 0 to 3, an idle slot 4, then each cycle is 15 UP pulses, an idle slot,
-* 15 DOWN pulses and an idle slot. The direction flips at 0.75 of the idle slot, once the
-* virtual grounds have settled from the last window (at 0.25 they still ring by 3 mV).
+* REFRESH in slots 0 to 3 and an idle slot 4, then eight trains of 15 pulses, UP and DOWN in
+* turn, from slot 5 and every 17 slots. After each train the decoder's schedule follows in
+* short: TRACK high for one slot (the decoder holds it for 16), then a slot with TRACK low and
+* the new DIR, as in slot 0 of a sample. The last DIR edge restores UP, so the first and last
+* readings see the same select state, and slot 141 is left idle for the last reading.
+* TRACK starts high, as the decoder holds it in reset, so the hold nodes are defined at the DC
+* point, and falls 1 ns in.
 vclk clks 0 pulse(0 {vddd} {tslot-tedge/2} {tedge} {tedge} {tslot/2-tedge} {tslot})
 rclk clks clk 100
 vref refs 0 pwl(0 {vddd} {4*tslot+tlogic} {vddd} {4*tslot+tlogic+tedge} 0)
 rref refs refresh 100
-vtrk trks 0 {vddd}
+vtrk trkp 0 pulse(0 {vddd} {20*tslot+tlogic} {tedge} {tedge} {tslot-tedge} {17*tslot})
+vtrkrst trks trkp pwl(0 {vddd} {tlogic} {vddd} {tlogic+tedge} 0)
 rtrk trks track 100
 vup ups 0 pwl(0 0
 + {5*tslot+tlogic} 0 {5*tslot+tlogic+tedge} {vddd} {20*tslot+tlogic} {vddd} {20*tslot+tlogic+tedge} 0
-+ {37*tslot+tlogic} 0 {37*tslot+tlogic+tedge} {vddd} {52*tslot+tlogic} {vddd} {52*tslot+tlogic+tedge} 0
-+ {69*tslot+tlogic} 0 {69*tslot+tlogic+tedge} {vddd} {84*tslot+tlogic} {vddd} {84*tslot+tlogic+tedge} 0
-+ {101*tslot+tlogic} 0 {101*tslot+tlogic+tedge} {vddd} {116*tslot+tlogic} {vddd} {116*tslot+tlogic+tedge} 0)
++ {39*tslot+tlogic} 0 {39*tslot+tlogic+tedge} {vddd} {54*tslot+tlogic} {vddd} {54*tslot+tlogic+tedge} 0
++ {73*tslot+tlogic} 0 {73*tslot+tlogic+tedge} {vddd} {88*tslot+tlogic} {vddd} {88*tslot+tlogic+tedge} 0
++ {107*tslot+tlogic} 0 {107*tslot+tlogic+tedge} {vddd} {122*tslot+tlogic} {vddd} {122*tslot+tlogic+tedge} 0)
 rup ups up 100
-vdn dns 0 pwl(0 0
-+ {21*tslot+tlogic} 0 {21*tslot+tlogic+tedge} {vddd} {36*tslot+tlogic} {vddd} {36*tslot+tlogic+tedge} 0
-+ {53*tslot+tlogic} 0 {53*tslot+tlogic+tedge} {vddd} {68*tslot+tlogic} {vddd} {68*tslot+tlogic+tedge} 0
-+ {85*tslot+tlogic} 0 {85*tslot+tlogic+tedge} {vddd} {100*tslot+tlogic} {vddd} {100*tslot+tlogic+tedge} 0
-+ {117*tslot+tlogic} 0 {117*tslot+tlogic+tedge} {vddd} {132*tslot+tlogic} {vddd} {132*tslot+tlogic+tedge} 0)
+vdn dns 0 pulse(0 {vddd} {22*tslot+tlogic} {tedge} {tedge} {15*tslot-tedge} {34*tslot})
 rdn dns dn 100
-vdir dirs 0 pwl(0 {vddd}
-+ {20.75*tslot} {vddd} {20.75*tslot+tedge} 0 {36.75*tslot} 0 {36.75*tslot+tedge} {vddd}
-+ {52.75*tslot} {vddd} {52.75*tslot+tedge} 0 {68.75*tslot} 0 {68.75*tslot+tedge} {vddd}
-+ {84.75*tslot} {vddd} {84.75*tslot+tedge} 0 {100.75*tslot} 0 {100.75*tslot+tedge} {vddd}
-+ {116.75*tslot} {vddd} {116.75*tslot+tedge} 0)
+vdir dirs 0 pulse({vddd} 0 {21*tslot+tlogic} {tedge} {tedge} {17*tslot-tedge} {34*tslot})
 rdir dirs dir 100
 vtrim trims 0 {vdd}
 rtrim trims trim3 1k
+
+* LOGIC PADS
+cpadclk clk 0 1p
+cpadref refresh 0 1p
+cpadtrk track 0 1p
+cpadup up 0 1p
+cpaddn dn 0 1p
+cpaddir dir 0 1p
+cpadtrim3 trim3 0 1p
 
 * REFERENCES
 xvcm vdda 0 vcm vcmgen
@@ -72,6 +77,10 @@ xhold vdda 0 trk trkb intp intn hp hn hold
 xcbufp hp 0 cap_cmim w=3.2u l=3.2u            ; 15 fF
 xcbufn hn 0 cap_cmim w=3.2u l=3.2u
 
+* DECOUPLING
+* Instantiated last, so every other device keeps the mismatch draw it had without it.
+xdecap vdda 0 vddd 0 decap
+
 * OPERATING POINT GUESSES
 * Newton needs them on some mismatch samples, which otherwise fall back to a transient op.
 .nodeset v(vcm)={vdd/2} v(xref)={vdd/2} v(vgp)={vdd/2} v(vgn)={vdd/2} v(intp)={vdd/2}
@@ -83,22 +92,13 @@ xcbufn hn 0 cap_cmim w=3.2u l=3.2u
 + v(xdrv.trkl)=0 v(xdrv.trkh)={vdd}
 
 * SIMULATION
-* The residual is a difference of charges about 1e-5 of those moved. Trapezoidal integration
-* keeps the charge that the cell currents carry, where gear's variable-step coefficients
-* drifted by about 20 uV a change in the direction testbench. The time step follows
-* reltol*trtol, and that product must stay at 2e-4 or below. At 2e-3 (reltol=1e-5, trtol=200)
-* one updown cycle at slow_cold read -0.59 mV and the direction residual at typical 7.4 uV,
-* against -0.05 mV and under 1 uV at 2e-4 and at 2e-5. A tighter Newton tolerance at the
-* same product (reltol=1e-6, trtol=2000) still read -0.30 mV.
-* Nearly every time point lies on a clock or window edge, where the step is set by device and
-* wiring charges below chgtol (1e-14 C), so the run time follows chgtol. At 2e-14 a run takes
-* a fifth fewer points and the residual moves by about 0.05 mV, at 1e-13 it takes less than
-* half the points and the unit step moves by 0.065 mV. Note that the residual also moves by up
-* to 0.05 mV when only the linear solver or the first time step is changed, which is its
-* numerical spread here.
+* Trapezoidal integration with reltol*trtol at 2e-4 keeps the charge that the residual is made
+* of (Design failures, Benches). KLU is not used, because with the decap leaf its DC point fell
+* back to a transient op on mismatch sample 9, which left the gate filters unsettled.
 .option method=trap reltol=1e-5 trtol=20
-.tran 1n {134*tslot} 0 2n
+.tran 1n {142*tslot} 0 2n
 .save v(intp) v(intn) v(vdp) v(vdn) v(xcore.cp) v(xcore.cn) v(xcore.wp) v(xcore.wn)
++ v(vbsrc) v(vbsnk)
 
 .control
 set num_threads=1
@@ -109,17 +109,47 @@ if length(time) < 10
 end
 let tlast = time[length(time)-1]
 let tslot = 50.86e-9
-if tlast < 133.95*tslot
+if tlast < 141.95*tslot
   echo "updown transient stopped early"
   quit 1
 end
 
+* OPERATING POINT
+* When Newton, gmin and source stepping all fail, ngspice starts from a transient op that need
+* not be DC. On one mismatch sample under KLU that start left the sink gate reference 29 mV
+* short, and its recovery through the run grew the unit current and read -14.7 mV. From a DC
+* point both gate references move by a few uV over the run, so more than 0.1 mV fails it.
+let tfirst = 0.5*tslot
+let tlate = 141.9*tslot
+let drift = 0
+foreach node vbsrc vbsnk
+  let early = -1e3
+  let late = -1e3
+  meas tran early find v($node) at=$&tfirst
+  meas tran late find v($node) at=$&tlate
+  if early < -1e2 or late < -1e2
+    echo "updown: $node was not read"
+    quit 1
+  end
+  if abs(late - early) > drift
+    let drift = abs(late - early)
+  end
+end
+let reference_drift = drift*1e6
+echo "reference_drift_uv = $&reference_drift"
+if reference_drift > 100
+  echo "updown: a gate reference drifted, so the run did not start from a DC point"
+  quit 1
+end
+
 * SETTLED READINGS
-* Each is taken in an idle slot, well after the last window closed.
+* Each is taken late in a slot with TRACK low. When TRACK rises after a train, the hold's charge
+* moves the outputs by tens of mV, and at slow_cold they still settle by about 13 uV in the
+* slot after, so the last reading waits one more slot.
 let diff = v(intp) - v(intn)
-let tstart = 4.95*tslot
-let ttrain = 20.7*tslot
-let tend = 133.9*tslot
+let tstart = 4.9*tslot
+let ttrain = 21.9*tslot
+let tend = 141.9*tslot
 let vstart = -1e3
 let vtrain = -1e3
 let vend = -1e3
@@ -138,14 +168,14 @@ if vtrain - vstart < 0.9
 end
 
 * CELL NODES
-* Each node is read in every slot from 5 to 133 at 0.45 of the slot, while the clock is high
+* Each node is read in every slot from 5 to 141 at 0.45 of the slot, while the clock is high
 * and every window has been closed for about 20 ns, and its lowest and highest reading is
 * printed in V. A node that collapsed between pulses would spread by hundreds of mV.
 foreach node vdp xcore.cp xcore.wp vdn xcore.cn xcore.wn
   let lowest = 1e3
   let highest = -1e3
   let slot = 5
-  while slot <= 133
+  while slot <= 141
     let at = (slot + 0.45)*tslot
     let level = -1e3
     meas tran level find v($node) at=$&at

@@ -127,7 +127,8 @@ Curves
 
 ``scripts/plots.py`` draws the held staircase at the three corners against the ideal from the
 staircase runs of the clean-clone CI run of commit 696507f. The spectrum is the model's at slow_cold, the worst corner, from
-``scripts/model_plot.py`` (doc/model.rst). The layouts are rendered by ``layout/snapshot.py``.
+``scripts/model_plot.py`` (doc/model.rst). The layouts are rendered by ``layout/snapshot.py``. The drawn core is about 123 by 318 um
+(39,051 um2, from ``signoff run`` of the core configuration).
 
 .. image:: staircase.png
    :width: 80%
@@ -136,7 +137,7 @@ staircase runs of the clean-clone CI run of commit 696507f. The spectrum is the 
    :width: 80%
 
 .. image:: core_layout.png
-   :width: 100%
+   :width: 50%
 
 .. image:: decoder_layout.png
    :width: 50%
@@ -148,4 +149,4 @@ Rows that are not met and parts not yet built are listed in ``signoff/pending``,
 prints. At this revision they include the pulse charge noise estimate (16.8 to 20.5 uV against
 16 uV), the core's charge per change of direction (0.099 to 0.103 fC against 0.02 fC), the
 stretch SNDR of 66 dB (met at fast_hot only), the staircase at the fast_hot_low crossing, and
-TRACK on the decoder's schedule in the updown and direction benches.
+TRACK on the decoder's schedule in the direction bench.

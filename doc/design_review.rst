@@ -38,9 +38,9 @@ First review
      - Window and dump switches between the regulated main drain and two
        cascodes, so no node moves between DUMP and a virtual ground. Bus
        node under 10 fF.
-     - updown bench, which saves the cell nodes; the sweep of the residual
-       against a forced ota_int offset is not built yet (offset_sweep in
-       signoff/pending)
+     - updown bench, which saves the cell nodes, and ``make
+       offset-sweep``, where -10 to +10 mV of forced ota_int offset moved
+       the residual from -0.133 to -0.067 mV (``doc/direction.rst``)
    * - 3
      - Hold and refresh could not settle in one slot with a 10 MHz loop,
        giving 0.8 to 2.3% FS on the staircase and about 1.8 mV after
@@ -88,10 +88,10 @@ First review
    * - 8
      - The trim is set at 27 C but the imbalance moves with temperature.
      - medium
-     - Trim legs are copies of the sink's unit device. The headroom budget
-       carries 0.5% of drift.
-     - not run yet: the imbalance at 0 C and 85 C with the 27 C code is
-       listed for the datasheet
+     - Trim legs are stacks of units of the sink's width, so they track
+       the sink over corners. The headroom budget carries 0.5% of drift.
+     - trim search at 0, 27 and 85 C on the 16 samples at typical, worst
+       0.159% at 85 C with the 27 C code (``doc/trim.rst``)
    * - 9
      - The mismatch runs took most of the CI time.
      - medium
@@ -285,11 +285,13 @@ the schematic with the core extracted.
      - The refresh, updown and direction benches hold TRACK high.
      - The refresh bench and the model bench's decks drive TRACK on the
        decoder's schedule and feed the supplies through the board model
-       with the decap leaf. The same change to the updown and direction
-       benches missed direction_residual on one mismatch sample (5.26 uV
-       at typical) and read -14.7 mV on one updown sample, so those two
-       benches still hold TRACK high. Open, listed in signoff/pending
-       (track_schedule).
+       with the decap leaf, and so does the updown bench, which also
+       fails a run that did not start from a DC point (the -14.7 mV of
+       one sample was such a start). The direction bench still holds
+       TRACK high, because with TRACK on the schedule mismatch sample 8
+       reads -5.06 to -5.43 uV in every variant tried, mostly from the
+       select flip itself. Open for direction, listed in
+       signoff/pending (track_schedule).
    * - R
      - Start-up with an early reset ends the gate-filter bypass before
        the sink gate has settled.
@@ -310,7 +312,13 @@ the schematic with the core extracted.
        (sampled_margins).
    * - T
      - The staircase residual drifts with time.
-     - Open, listed in signoff/pending (staircase_drift).
+     - Traced to the truncation error of trapezoidal integration on the
+       first pulse of each train (Design failures, Whole circuit). Under
+       gear the same deck reads 0.017% FS at typical. The staircase runs
+       under trap because of the gear stop (gear_stop). The first sample
+       comes 25.4 us after power-up, after the sink bias has settled
+       (24.1 us at slow_cold), and the model takes the idle drift of the
+       integrators from its steps deck as LEAK_P and LEAK_N.
    * - U
      - Figures in documents and comments that the netlists contradict.
      - The gate filter's corner (near 31 kHz, 5 to 6.5 us), the load of

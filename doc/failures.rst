@@ -64,6 +64,8 @@ Core and iref
   the stack's length, which carries the same current within 5%. The
   refresh and updown benches still find no DC point at slow_cold even with
   the legs removed, so the legs were not the only cause (see Benches).
+  That single device made the drawn core about 899 um wide. The legs are
+  now stacks of 112 um units (see Drawn core).
 - With drv in place of the bench window sources the unit step was
   95.1 mV at typical, because the make-before-break overlap of about
   1.4 ns at each end of the window splits the current between the two
@@ -290,6 +292,28 @@ Benches
   -14.7 mV where the other samples run read at most 0.12 mV. The change
   was not taken for these two benches, and the cause is listed
   (track_schedule). The refresh bench kept it.
+- The -14.7 mV of updown sample 9 was numerical. Under KLU, Newton, gmin
+  and source stepping all failed and ngspice started from a transient
+  op, which left the sink gate reference 29 mV short of DC. It recovered
+  through the run, the unit current grew with it, and each DOWN train
+  came out 2.7 to 4.9 mV larger than the UP train before it. The same
+  deck on the sparse solver reached DC by gmin stepping and read
+  -0.067 mV. The updown bench now runs on the schedule without KLU, and
+  fails a run whose gate references move by more than 0.1 mV (a few uV
+  from a DC point), so such a start cannot pass unnoticed.
+- Direction sample 8 stays over 5 uV with TRACK on the schedule in every
+  variant tried: -5.43 uV (TRACK high for one slot, sparse), -5.26 (KLU),
+  -5.06 and -5.10 (TRACK high for two and three slots), -5.28 (two idle
+  slots between the flip and the pulse). The same sample with DIR and
+  TRACK switching and no pulses read -4.29 uV a change, and with TRACK
+  alone +0.001 uV, so most of it is the charge of the select flip, the
+  effect of the core row direction_charge, and not the bench's timing.
+  The direction bench keeps TRACK high (listed).
+- The numerical spread of the direction bench is 0.40 uV at typical
+  without mismatch (first step of 0.9, 1.0 and 1.1 ns), not 0.35 uV, and
+  KLU moved sample 14 by 0.47 uV. It follows reltol: at 2.5e-6 the spread
+  was 0.10 uV for 1.66 times the run time. KLU was not taken for either
+  bench.
 
 Whole circuit
 -------------
@@ -331,6 +355,44 @@ Whole circuit
   the 1 Ohm of routing, and the time step followed it. The bond wire in the
   benches is now its resistance alone, which leaves out a resonance near
   160 MHz with the decoupling, far outside the audio band.
+- The gear stop was reduced to a deck that stops in about 15 s: the whole
+  circuit at the fast_hot_low crossing for 3 us, with bench sources in
+  place of the decoder (with d_cosim it stops at the same time, 0.948 us,
+  so neither the decoder nor its bridges take part). With ngspice's debug
+  output the Newton solution at the stop is NaN on every node, and the
+  last accepted point is clean (no device reads NaN or inf there). After
+  a rejected step ngspice starts the next try from the failed solution,
+  and the kit's compiled models (PSP103, r3_cmc) take that as their
+  starting point, so once one try across the edge leaves NaN behind every
+  smaller step starts from NaN. That reading comes from ngspice's source
+  and was not confirmed on a device. itl4 of 3, 5 and 100 stop at the
+  same point. Backward Euler (maxord=1) runs through at 3 to 4 times the
+  run time, and so does the deck with either rppd of drv replaced by an
+  ideal resistor. drv alone with the same corner and clock runs through,
+  and DC sweeps of the minimum-length HV devices and of the rppd give no
+  NaN. With the decoupling and pads, gear at typical runs the whole
+  staircase through (0.0170% FS, 100.77 mV, 2.267 mW, 20.6 CPU-minutes)
+  but stops at 39.76 us with a 420-slot power-up, so gear is not used.
+- The drift of the held staircase with time (finding T) is the
+  truncation error of trapezoidal integration in the integrators. On the
+  same deck at typical, trap and gear read 0.161% and 0.017% FS, with a
+  trend of +0.24 and +0.02 mV a sample. Trap minus gear is flat from
+  slot 17 to 31 of every sample, so nothing leaks between trains and the
+  hold adds no step. The error enters during the trains: about 0.8 mV on
+  the first pulse of a train, with the sign of the train, and 0.1 to
+  0.3 mV on each later pulse. The code sequence has nine UP trains and
+  six DOWN trains, so it adds up to about +4 mV by sample 14. The
+  integrator difference before the hold closes carries the residual of
+  the output within 0.1 mV. Hold and ota_buf add only a term that
+  follows the code, the same under both methods (up to 1.8 mV at full
+  scale). Gear with a 420-slot power-up agreed with 500 slots within
+  0.05 mV, so the drift is not settling either.
+- The power-up was tried at 420 slots under trap. The sink bias is the
+  last reference to settle, within 0.1 mV after 20.8 us at typical and
+  24.1 us at slow_cold, and 420 slots left 0.43 mV on its gate at
+  slow_cold. The staircase then read 0.277 / 0.082 / 0.100% FS at
+  typical / slow_cold / fast_hot for about 8% less run time, so the deck
+  keeps 500 slots (25.4 us).
 - Three more solver settings were tried on the staircase deck, and none
   is kept. Under trapezoidal integration with KLU the run at typical
   stopped at 42.2 us with a time step too small, after 11.4 minutes. Under
@@ -366,6 +428,15 @@ Drawn core
   capacitors and each 8 pF capacitor as one 73 um square, against eight
   drawn units a side. The schematic now has the eight units and no wire
   estimates.
+- Folding the trim legs as stacks of 28 um units (the sink's own unit,
+  56 inner nodes) lost the DC point of the updown and direction benches
+  at typical and slow_cold even with ``rshunt=1e12``. Updown fell back to
+  a transient operating point and read 4.57 mV, and direction stopped.
+  Nodesets on the inner nodes let them converge, which put the cause on
+  those nodes. Units of 56 um and 112 um reach DC by gmin stepping at
+  every corner, and the legs use 112 um units (11 inner nodes). The
+  longest leg is then 3.1% short of binary against 0.2% with 28 um
+  units, which the trim search takes up.
 - The row direction_charge (extracted core alone, virtual grounds 5 mV
   apart) misses 0.02 fC a side. With the window and dump overlapping at
   both edges it read 0.51 fC at typical, with break before make at both

@@ -291,9 +291,40 @@ Notes
   difference is 0.002 V/s at typical and slow_cold and -0.32 V/s at fast_hot, over an idle
   stretch of three samples.
 - DIRECTION_STEP is read on the decoder's schedule, with DIR flipped 16 slots after the last
-  pulse. The direction testbench flips it 0.75 slot after the pulse and reads 2.01, 0.61 and
-  1.85 uV a change without mismatch (``doc/direction.rst``).
+  pulse. The direction testbench flips it 0.75 slot after the pulse, and its figures are in
+  ``doc/direction.rst``.
 - The clock of the steps and train decks stops high in idle slots, which keeps every window
   shut. No clock edge then reaches the core between pulses.
-- The model carries no mismatch. ``make model-mismatch`` runs the bench on the 16 fixed-seed
-  mismatch samples at typical, about 8 CPU-minutes a sample. It has not been run.
+- The model carries no mismatch of its own. ``make model-mismatch`` runs the bench on the 16
+  fixed-seed mismatch samples at typical (about 8 CPU-minutes a sample), which gives each sample
+  its own parameters. The table below has its results.
+
+Mismatch samples
+----------------
+
+From ``signoff sim signoff/ishcidac.toml model --corner typical --samples 16`` on revision
+11aae90 (extracted core before the trim legs were folded). In that run the refresh_noise deck
+found no DC point on samples 2, 4, 5, 7, 12, 13 and 14 and the bench stopped, as it must. The
+deck now ties each held node to its integrator through 1 TOhm (the held nodes float in hold),
+and those seven samples were rerun by hand with it in their own run folders. The tie leaves
+every .noise figure of the nominal run unchanged to six digits.
+
+====== ========== ==================== ====== ========== ====================
+sample SNDR, dB   model_unit_step, %   sample SNDR, dB   model_unit_step, %
+====== ========== ==================== ====== ========== ====================
+1      64.45      0.012                9      65.30      0.033
+2      65.09      0.028                10     64.73      0.082
+3      65.04      0.045                11     65.21      0.021
+4      64.21      0.107                12     65.11      0.020
+5      65.10      0.088                13     63.67      0.022
+6      62.28      0.024                14     63.71      0.122
+7      64.07      0.051                15     65.23      0.037
+8      63.29      0.113                16     64.08      0.066
+====== ========== ==================== ====== ========== ====================
+
+Without mismatch the same run gave 65.10 dB. Over the samples the SNDR is 64.41 dB on average
+with a sigma of 0.86 dB, and the lowest is 62.28 dB (sample 6). That sample has a quadratic
+pedestal term of -1.7e-3 per V against 0.16e-3 without mismatch (unequal halves of hold and
+ota_buf), which puts a second harmonic near -67 dBc on the tone, and a direction step of
+-1.6 uV against 0.4 uV. Every sample keeps the 60 dB of the sndr row at typical. The other
+corners were not run with mismatch.

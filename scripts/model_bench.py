@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import sndr  # noqa: E402
+import wrdata  # noqa: E402
 
 SLOT = 50.86e-9
 SAMPLE_SLOTS = 32
@@ -67,34 +68,10 @@ def parse_readings(text, names, deck):
 
 
 def read_waveforms(path, columns, stop):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    if not path.is_file():
-        raise BenchError(f"no waveform file {path.name}")
-    with open(path) as handle:
-        header = handle.readline().split()
-        rows = []
-        for number, line in enumerate(handle, start=2):
-            fields = line.split()
-            if not fields:
-                continue
-            try:
-                rows.append([float(field) for field in fields])
-            except ValueError:
-                raise BenchError(f"{path.name}:{number}: unreadable line") from None
-    missing = [name for name in ("time", *columns) if name not in header]
-    if missing:
-        raise BenchError(f"{path.name}: missing vectors {', '.join(missing)}")
-    data = np.array(rows)
-    if data.ndim != 2 or data.shape[0] < 10 or data.shape[1] != len(header):
-        raise BenchError(f"{path.name}: too few or ragged rows")
-    if not np.all(np.isfinite(data)):
-        raise BenchError(f"{path.name}: values that are not finite")
-    time_axis = data[:, header.index("time")]
-    if np.any(np.diff(time_axis) <= 0):
-        raise BenchError(f"{path.name}: time does not increase")
-    if time_axis[-1] < stop * (1 - 1e-6):
-        raise BenchError(f"{path.name}: the run stopped early, at {time_axis[-1]:.4e} s")
-    return {name: data[:, header.index(name)] for name in ("time", *columns)}
+    try:
+        return wrdata.read(path, columns, stop)
+    except wrdata.WrdataError as error:
+        raise BenchError(str(error)) from None
 
 
 def at(waves, name, slot):
@@ -620,6 +597,10 @@ def pulse_noise_deck(paths):
 def integrator_noise_deck(paths, title, gates, runs):
     """Core, both integrators, hold and output in a static state, with one .noise run for
     each (output, name) in runs."""
+    # In hold the held nodes float, and on six of the 16 mismatch samples at typical the DC point
+    # then fell back to a transient op. 1 TOhm from each to its integrator gives them a level and
+    # left the typical figures unchanged to six digits.
+    held_ties = "\n* HELD NODES\nrheldp hp intp 1e12\nrheldn hn intn 1e12\n"
     control = [".control", "set num_threads=1"]
     for number, (output, name) in enumerate(runs, start=1):
         control.append(f"noise {output} vnin dec 20 100 10g")
@@ -637,6 +618,7 @@ def integrator_noise_deck(paths, title, gates, runs):
         "efollown follown 0 intn xintn.inm 1\n",
         "exdiff xdiff 0 vol='(v(vgp) - v(xintp.inm)) - (v(vgn) - v(xintn.inm))'\n",
         "vnin nin 0 dc 0 ac 1\nrnin nin 0 1k\n.option sparse\n",
+        held_ties if gates["trk"] == "0" else "",
         GUESSES, "\n",
         "\n".join(control),
     ])

@@ -7,6 +7,8 @@ import sys
 
 import numpy as np
 
+import wrdata
+
 SLOTS_PER_SAMPLE = 32
 HOLD_READ_SLOT = 8          # slot of the next sample at which the held output is read
 COLUMNS = ("time", "take", "up", "dn", "refresh", "outp", "outn", "vdda", "vddd", "idda", "iddd")
@@ -17,27 +19,10 @@ class StaircaseError(Exception):
 
 
 def read_table(path):
-    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    if not os.path.isfile(path):
-        raise StaircaseError(f"no waveform file {path}")
-    with open(path) as handle:
-        header = handle.readline().split()
-        rows = []
-        for number, line in enumerate(handle, start=2):
-            fields = line.split()
-            if not fields:
-                continue
-            try:
-                rows.append([float(field) for field in fields])
-            except ValueError:
-                raise StaircaseError(f"{path}:{number}: unreadable line") from None
-    missing = [name for name in COLUMNS if name not in header]
-    if missing:
-        raise StaircaseError(f"{path}: missing columns {', '.join(missing)}")
-    data = np.array(rows)
-    if data.ndim != 2 or data.shape[0] < 10 or data.shape[1] != len(header):
-        raise StaircaseError(f"{path}: too few or ragged rows")
-    return {name: data[:, header.index(name)] for name in COLUMNS}
+    try:
+        return wrdata.read(path, COLUMNS)
+    except wrdata.WrdataError as error:
+        raise StaircaseError(str(error)) from None
 
 
 def edges(time, signal, threshold, rising):
