@@ -3,26 +3,33 @@ whole-circuit staircase with the decoder in d_cosim
 * TIMING
 .param slot = {1/19.6608e6}
 .param ts = {32*slot}
-.param t0 = {500*slot}
+.param t0 = {1100*slot}
 .param edge = 0.5n
 .param tstop = {t0 + 16*ts + 12*slot}
 .func tc(n) = {t0 + n*ts - 8*slot}
 
 * SUPPLIES
 * Both supplies ramp up in 1 us with rst_n low, and the run starts from zero without an
-* operating point. The first sample starts 500 slots (25.4 us) in. The sink bias slews onto
-* its gate filter during reset and is the last reference to settle, within 0.1 mV (0.02% of
-* the sink current) after 20.8 us at typical and 24.1 us at slow_cold. A start at 420 slots
-* left 0.43 mV on it at slow_cold. A clock held low through the supply ramp left ngspice
-* with a timestep too small near 1.4 V of VDDA, so the clock runs from the start.
+* operating point. The first sample starts 1100 slots (55.9 us) in. The sink bias is the last
+* reference to settle: the series units of the trim legs hang on its gate line, and it comes
+* within 0.1 mV (0.02% of the sink current) of its final value about 47 us after the supply
+* ramp at typical and fast_hot and 50 us at slow_cold (Design failures, Core and iref). The run
+* prints how far it moves from t0 to the last sample.
 vvdda supa 0 pwl(0 0 1u {vdd})
 vvddd supd 0 pwl(0 0 1u {vddd})
 
 * CLOCK, RESET AND CODES
-* The clock rises at every slot start. The decoder starts slot 0 on the third rising edge
-* after rst_n rises, which puts the first sample at t0. Each code is applied in slot 24 of
-* the sample before the one that registers it, and the first one is present through reset.
-vclk clksrc 0 pulse(0 {vddd} 0 {edge} {edge} {slot/2 - edge} {slot})
+* The clock rises at every slot start while it runs. The decoder starts slot 0 on the third
+* rising edge after rst_n rises, which puts the first sample at t0. Each code is applied in
+* slot 24 of the sample before the one that registers it, and the first one is present
+* through reset.
+* A clock held low through the supply ramp left ngspice with a timestep too small near 1.4 V
+* of VDDA, so the clock runs for the first 40 slots. From slot 40 to slot 1070 it stays high,
+* which keeps every window shut; the decoder's reset is asynchronous and needs no edges then,
+* and the idle power-up costs few time points. It runs again 30 slots before t0.
+vclka clka 0 pulse(0 {vddd} 0 {edge} {edge} {slot/2 - edge} {slot} 40)
+vclkb clkb clka pulse(0 {vddd} {40*slot} {edge} {edge} {1030*slot - edge} {4000*slot})
+vclk clksrc clkb pulse(0 {vddd} {1070*slot} {edge} {edge} {slot/2 - edge} {slot})
 vrst rstsrc 0 pwl(0 0 {t0 - 2.5*slot} 0 {t0 - 2.5*slot + edge} {vddd})
 vcode0 codesrc0 0 pwl(0 {vddd} {tc(1)} {vddd} {tc(1)+edge} 0 {tc(2)} 0 {tc(2)+edge} {vddd}
 + {tc(5)} {vddd} {tc(5)+edge} 0 {tc(10)} 0 {tc(10)+edge} {vddd} {tc(12)} {vddd} {tc(12)+edge} 0
@@ -45,11 +52,14 @@ vcode3 codesrc3 0 pwl(0 {vddd} {tc(7)} {vddd} {tc(7)+edge} 0 {tc(8)} 0 {tc(8)+ed
 * RUN
 * reltol is relaxed to 1e-3 here and trtol of the XSPICE bridges kept at 7 (xtrtol below),
 * which cut the run time by three. The 0.5% row is 7.5 mV, far above either error.
-* Gear stops with a time step too small on the opening edge of drv's dump-off stages at some
-* corners, and trapezoidal integration runs through it (Design failures, Whole circuit).
-.option reltol=1e-3 method=trap
+* Integration is backward Euler (gear of order 1). Gear of order 2 and trapezoidal integration
+* stop with a time step too small on the opening edge of drv's dump-off stages at some corners,
+* and trapezoidal integration adds a drift with time that moves with the step settings; backward
+* Euler runs through and reads no drift, at about four times the run time (Design failures,
+* Whole circuit).
+.option reltol=1e-3 method=gear maxord=1
 .tran 0.5n {tstop} 0 10n uic
-.save v(take) v(xdac.up) v(xdac.dn) v(xdac.refresh) v(outp) v(outn) v(vdda) v(vddd)
+.save v(xdac.vbsnk) v(take) v(xdac.up) v(xdac.dn) v(xdac.refresh) v(outp) v(outn) v(vdda) v(vddd)
 + i(vvdda) i(vvddd)
 
 .control
@@ -72,6 +82,21 @@ let vdda = v(vdda)
 let vddd = v(vddd)
 let idda = -i(vvdda)
 let iddd = -i(vvddd)
+* SETTLING
+* The sink bias at the first sample and at the last reading (slot 8 of the sample after it)
+let slot = 1/19.6608e6
+let t0 = 1100*slot
+let tlast = t0 + 16*32*slot + 8*slot
+let sink0 = -1
+let sink1 = -1
+meas tran sink0 find v(xdac.vbsnk) at=$&t0
+meas tran sink1 find v(xdac.vbsnk) at=$&tlast
+if sink0 = -1 or sink1 = -1
+  echo "staircase: the sink bias was not read"
+  quit 1
+end
+let sink_move = (sink1 - sink0)*1e3
+echo "sink_move_mv = $&sink_move"
 wrdata staircase.dat take up dn refresh outp outn vdda vddd idda iddd
 .endc
 .end

@@ -302,6 +302,9 @@ the schematic with the core extracted.
        15.9 to 16.1 us over the three corners (``signoff sim`` of the
        startup bench, schematic). A release 1 us after VDDA passes 90%
        did not settle within the run (Design failures, Core and iref).
+       With the folded trim legs every bias current is within 2% by
+       then, and the sink current within 0.02% about 50 us after the
+       ramp (Design failures, Drawn core).
    * - S
      - updown_residual and direction_residual pass on 16 samples but not
        at 3 sigma.
@@ -312,13 +315,18 @@ the schematic with the core extracted.
        (sampled_margins).
    * - T
      - The staircase residual drifts with time.
-     - Traced to the truncation error of trapezoidal integration on the
-       first pulse of each train (Design failures, Whole circuit). Under
-       gear the same deck reads 0.017% FS at typical. The staircase runs
-       under trap because of the gear stop (gear_stop). The first sample
-       comes 25.4 us after power-up, after the sink bias has settled
-       (24.1 us at slow_cold), and the model takes the idle drift of the
-       integrators from its steps deck as LEAK_P and LEAK_N.
+     - Traced to two causes (Design failures, Whole circuit and Drawn
+       core). Trapezoidal integration adds a drift on the first pulse of
+       each train that moves with the step settings, and with the folded
+       trim legs the sink bias was still settling at the first sample
+       (2.6 mV over 500 slots at typical). The staircase now runs under
+       backward Euler, because trapezoidal integration and gear stop on
+       drv's dump-off edge at some corner (gear_stop), and its first
+       sample comes 55.9 us after power-up, after the sink bias has come
+       within 0.1 mV (about 47 us, 50 us at slow_cold); the run prints
+       how far the sink gate moves during the samples. The model takes
+       the idle drift of the integrators from its steps deck as LEAK_P
+       and LEAK_N.
    * - U
      - Figures in documents and comments that the netlists contradict.
      - The gate filter's corner (near 31 kHz, 5 to 6.5 us), the load of

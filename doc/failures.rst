@@ -314,6 +314,17 @@ Benches
   KLU moved sample 14 by 0.47 uV. It follows reltol: at 2.5e-6 the spread
   was 0.10 uV for 1.66 times the run time. KLU was not taken for either
   bench.
+- To save CPU time the direction bench's clock was stopped high in the
+  idle slots from slot 5 on, so that it fell only in the pulse slots.
+  At typical without mismatch the run took 142 s against 186 s, but the
+  residual read 42.7 uV against 1.61 uV. The readings after a DOWN pulse
+  moved from -0.48 to -0.53 mV with the clock running to +0.80 to
+  +0.82 mV with it stopped, and the last reading from -0.02 to +1.31 mV,
+  while the readings after an UP pulse did not move. A clock cycle
+  without a window therefore still moves charge after a DOWN pulse, so
+  the idle slots must clock as they do in operation, and the change was
+  not taken. The updown bench reads in the idle slots after each train,
+  so the same gating was not tried there.
 
 Whole circuit
 -------------
@@ -400,6 +411,38 @@ Whole circuit
   clock node ck. Under gear with KLU the run at fast_hot stopped at
   37.62 us, where gear with the sparse solver stops, so the gear stop does
   not come from the linear solver.
+- With the trim legs folded, the staircase at typical stopped under
+  trapezoidal integration at 45.50 us, 0.62 of a slot after the clock
+  edge, on the same edge as before (11.6 CPU-minutes, first sample at
+  500 slots). Each variant that followed was one run of the staircase
+  deck; the figures are % FS at typical / slow_cold / fast_hot.
+
+  1. The clock stopped from slot 40 to 470 of the power-up: 0.248 /
+     0.160 / 0.079, all through, 8.5 to 9.7 CPU-minutes a corner.
+  2. First sample at 1100 slots (below, and Drawn core): 0.080 / 0.138,
+     and fast_hot stopped at 78.97 us.
+  3. As 2 with ``xmu=0.45``, which damps trapezoidal integration:
+     slow_cold read 0.027; typical stopped at 64.93 us and fast_hot at
+     77.39 us.
+  4. As 2 with a 2 ns maximum step: 0.051 / 0.625; fast_hot stopped at
+     66.25 us. At slow_cold the residual ran from -5.7 to +6.8 mV with
+     time, over the row, where variant 2 read -1.4 to +1.5 mV.
+  5. As 2 under gear: fast_hot stopped at 63.20 us.
+  6. As 2 with drv's two rppd delay resistors replaced by ideal 50 kOhm
+     resistors, a diagnosis only: fast_hot ran through (0.305), as did
+     typical with the first sample at 500 slots (0.138). The ideal
+     resistor changes the delay at fast_hot as well, and a DC sweep of
+     rppd to +-100 kV and a transient to +-100 kV gave no NaN, nor did DC
+     sweeps of the minimum-length HV devices to +-1 kV, so the resistor
+     model is not shown to be the cause.
+  7. As 2 under backward Euler (gear, ``maxord=1``): fast_hot ran through
+     with 0.016% FS and a residual within +-0.33 mV and no drift, in
+     45 CPU-minutes against about 10 under trapezoidal integration.
+
+  Every stop fell 0.60 to 0.62 of a slot after a clock edge. Trapezoidal
+  integration's figure moves with the step settings by more than the
+  row's margin (variant 4), so the staircase now runs under backward
+  Euler, and its time-out is 100 minutes.
 
 Model
 -----
@@ -437,6 +480,23 @@ Drawn core
   every corner, and the legs use 112 um units (11 inner nodes). The
   longest leg is then 3.1% short of binary against 0.2% with 28 um
   units, which the trim search takes up.
+- The folded legs slowed the settling of the sink bias after power-up.
+  A deck of the references, the core and both integrators held in
+  REFRESH (schematic core, typical) put the sink gate 4.66 mV short of
+  its final value 20 us after the supply ramp with the folded legs,
+  against 0.09 mV with the single long legs. With the folded legs it
+  settles with a time constant near 6.2 us and comes within 0.1 mV
+  (0.02% of the sink current) after about 47 us at typical and fast_hot
+  and 50 us at slow_cold (extracted core), where the plan's figure of
+  24.1 us at slow_cold held before. Each unit of a stack carries a tiny
+  current, so its channel is a high resistance, and the gate line
+  charges the stacks' inner nodes through it. In the staircase at
+  typical with its first sample 25.4 us in, the gate moved by 2.6 mV
+  over the next 500 slots (about 0.6% of the sink current), and the run
+  read 0.248% FS against 0.080% FS with the first sample at 55.9 us
+  (both with the clock stopped through the power-up). The staircase now
+  starts 1100 slots in, with the clock stopped through most of the
+  power-up, and prints how far the sink gate moves during the run.
 - The row direction_charge (extracted core alone, virtual grounds 5 mV
   apart) misses 0.02 fC a side. With the window and dump overlapping at
   both edges it read 0.51 fC at typical, with break before make at both
