@@ -6,7 +6,7 @@ DECODER := build/rtl/pulse_decoder.vvp
 # every configuration but the locked limits and scratch copies
 CONFIGS := $(filter-out %.limits.toml signoff/scratch_%,$(wildcard signoff/*.toml))
 
-.PHONY: main test unit logic decoder rtl signoff pending clean crossings direction-schedule offset-sweep power-blocks layout core-picture flow model-mismatch
+.PHONY: main test unit logic decoder rtl signoff pending clean crossings direction-schedule bias-settle offset-sweep power-blocks layout core-picture flow model-mismatch
 
 # WHOLE CIRCUIT AT TYPICAL
 main: rtl
@@ -63,6 +63,13 @@ build/crossings/%.log:
 direction-schedule: rtl
 	signoff sim $(CONFIG) direction_schedule --corner typical,slow_cold,fast_hot --samples 0 \
 		| tee build/direction_schedule.log
+
+# SETTLING AFTER POWER-UP
+# References, core and integrators held in REFRESH through a supply ramp; the time at which each
+# gate reference comes within 0.1 mV of its value at 100 us.
+bias-settle: layout
+	signoff sim $(CONFIG) bias_settle --corner typical,slow_cold,fast_hot --samples 0 \
+		| tee build/bias_settle.log
 
 # OFFSET SWEEP
 # The updown bench at typical without mismatch, against an input offset forced on the negative

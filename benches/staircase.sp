@@ -12,8 +12,8 @@ whole-circuit staircase with the decoder in d_cosim
 * Both supplies ramp up in 1 us with rst_n low, and the run starts from zero without an
 * operating point. The first sample starts 1100 slots (55.9 us) in. The sink bias is the last
 * reference to settle: the series units of the trim legs hang on its gate line, and it comes
-* within 0.1 mV (0.02% of the sink current) of its final value about 47 us after the supply
-* ramp at typical and fast_hot and 50 us at slow_cold (Design failures, Core and iref). The run
+* within 0.1 mV (0.02% of the sink current) of its final value 46.4 to 49.8 us after the supply
+* ramp starts (benches/bias_settle.sp; Design failures, Drawn core). The run
 * prints how far it moves from t0 to the last sample.
 vvdda supa 0 pwl(0 0 1u {vdd})
 vvddd supd 0 pwl(0 0 1u {vddd})

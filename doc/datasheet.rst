@@ -54,6 +54,11 @@ clk                             19.6608 MHz, duty cycle 48 to 52% (the unit step
                                 the low-phase width), jitter of the low-phase width at most
                                 2 ps rms
 rst_n at power-up               low for at least 15 us after VDDA passes 90% of its value
+gain after power-up             the sink current comes within 0.02% of its final value
+                                46.4 / 49.8 / 46.6 us after the supply ramp starts at
+                                typical / slow_cold / fast_hot (``make bias-settle``:
+                                references, core and integrators held in REFRESH,
+                                extracted core)
 trim                            set before rst_n is released, static afterwards
 load                            40 kOhm between outp and outn, 10 pF on each side
 supply decoupling               on chip, 506 pF on VDDA and 101 pF on VDDD

@@ -275,8 +275,10 @@ the schematic with the core extracted.
        decoder-schedule decks feed every pin through a pad and the
        supplies through a board bypass and the bond wire
        (``benches/board.spice``). Every stop fell on the same edge of
-       drv's opening delay, where Newton fails under gear, so the
-       staircase runs under trapezoidal integration (Design failures, Whole circuit).
+       drv's opening delay, where Newton fails under gear; the
+       staircase ran under trapezoidal integration until it stopped too
+       with the folded core, and now runs under backward Euler (Design
+       failures, Whole circuit).
        staircase_error, power and unit_step_typical are met again. The
        cause of the gear stop (gear_stop) and the pads of the updown,
        direction, trim, loops, startup, integrator and pulse_noise benches
@@ -303,7 +305,7 @@ the schematic with the core extracted.
        startup bench, schematic). A release 1 us after VDDA passes 90%
        did not settle within the run (Design failures, Core and iref).
        With the folded trim legs every bias current is within 2% by
-       then, and the sink current within 0.02% about 50 us after the
+       then, and the sink current within 0.02% 46.4 to 49.8 us after the
        ramp (Design failures, Drawn core).
    * - S
      - updown_residual and direction_residual pass on 16 samples but not
@@ -323,7 +325,7 @@ the schematic with the core extracted.
        backward Euler, because trapezoidal integration and gear stop on
        drv's dump-off edge at some corner (gear_stop), and its first
        sample comes 55.9 us after power-up, after the sink bias has come
-       within 0.1 mV (about 47 us, 50 us at slow_cold); the run prints
+       within 0.1 mV (46.4 to 49.8 us, ``make bias-settle``); the run prints
        how far the sink gate moves during the samples. The model takes
        the idle drift of the integrators from its steps deck as LEAK_P
        and LEAK_N.

@@ -82,7 +82,7 @@ Before the decoupling and pads, the run at typical stopped with a time
 step too small on vdda, as the staircase did (Design failures, Whole
 circuit). The deck stays on gear. The runs of this revision at slow_cold
 and fast_hot were stopped unfinished after 38 minutes, to free the
-machine. Under trapezoidal integration, which the staircase now uses, the
+machine. Under trapezoidal integration, which the staircase used then, the
 same run at typical read -127 uV a change, a drift with time that the fit
 takes for a direction term.
 

@@ -486,11 +486,12 @@ Drawn core
   its final value 20 us after the supply ramp with the folded legs,
   against 0.09 mV with the single long legs. With the folded legs it
   settles with a time constant near 6.2 us and comes within 0.1 mV
-  (0.02% of the sink current) after about 47 us at typical and fast_hot
-  and 50 us at slow_cold (extracted core), where the plan's figure of
-  24.1 us at slow_cold held before. Each unit of a stack carries a tiny
-  current, so its channel is a high resistance, and the gate line
-  charges the stacks' inner nodes through it. In the staircase at
+  (0.02% of the sink current) after 46.4 / 49.8 / 46.6 us at typical /
+  slow_cold / fast_hot (``make bias-settle``, extracted core), where
+  24.1 us at slow_cold held before. The likely path, not checked
+  further, is the stacks' inner nodes: each unit carries a tiny
+  current, so its channel is a high resistance through which the gate
+  line charges them. In the staircase at
   typical with its first sample 25.4 us in, the gate moved by 2.6 mV
   over the next 500 slots (about 0.6% of the sink current), and the run
   read 0.248% FS against 0.080% FS with the first sample at 55.9 us
