@@ -435,14 +435,23 @@ Whole circuit
      rppd to +-100 kV and a transient to +-100 kV gave no NaN, nor did DC
      sweeps of the minimum-length HV devices to +-1 kV, so the resistor
      model is not shown to be the cause.
-  7. As 2 under backward Euler (gear, ``maxord=1``): fast_hot ran through
-     with 0.016% FS and a residual within +-0.33 mV and no drift, in
-     45 CPU-minutes against about 10 under trapezoidal integration.
+  7. As 2 under backward Euler (gear, ``maxord=1``): 0.010 / 0.019 /
+     0.016, all through, with residuals within +-0.15 / +-0.21 /
+     +-0.33 mV and no drift with time, in 49 / 46 / 45 CPU-minutes
+     against about 10 under trapezoidal integration.
 
   Every stop fell 0.60 to 0.62 of a slot after a clock edge. Trapezoidal
   integration's figure moves with the step settings by more than the
   row's margin (variant 4), so the staircase now runs under backward
   Euler, and its time-out is 100 minutes.
+- The clean-clone CI of 77b4b33 (8 cores, 4855 s wall, 454 CPU-minutes)
+  read the staircase under backward Euler at 0.0102 / 0.0193 /
+  0.0159% FS, the same figures as the runs above, but the startup bench
+  at slow_cold with the 100 us ramp stopped with a time step too small
+  on vdda at 58.59 us, so the startup row gave no value there and the
+  configuration failed. The startup bench was not changed in that
+  commit; the core had been folded in the commit before it, which had
+  not been through CI. The stop is not traced and not mended.
 
 Model
 -----
