@@ -451,7 +451,14 @@ Whole circuit
   on vdda at 58.59 us, so the startup row gave no value there and the
   configuration failed. The startup bench was not changed in that
   commit; the core had been folded in the commit before it, which had
-  not been through CI. The stop is not traced and not mended.
+  not been through CI. The stop reproduces in a 49 s run of that case.
+  Saving every node shows drv's DIR level shifter flipping when it
+  stops, with VDDA near 1.76 V: DIR is low, and its pull-down with the
+  gate on VDDD only starts to conduct as VDDD passes its threshold, so
+  the latch, undefined until then, regenerates on the ramp (dirl 0.91
+  to 1.07 V and dirh 0.94 to 0.83 V over the last 12 ns). Not mended:
+  a defined power-up state of the level shifters, or the fold reverted,
+  each needs a CI run.
 
 Model
 -----

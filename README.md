@@ -28,11 +28,11 @@ The whole circuit runs on transistors with the decoder in Icarus through d_cosim
 | integrator_ugb | >= 10 MHz | 17.8 | 14.5 | 21.6 | met (schematic) |
 | integrator_pm | >= 55 deg | 72.3 | 73.5 | 71.1 | met (schematic) |
 | refresh_residual | <= 1 mV | 0.0001 | 0.0008 | 0.0001 | met |
-| staircase_error | <= 0.5 % FS | 0.161 | 0.109 | 0.069 | met (trapezoidal integration) |
-| unit_step_typical | 97 to 103 mV | 101.04 | | | met |
-| power | <= 2.5 mW | 2.27 | | | met |
+| staircase_error | <= 0.5 % FS | 0.0102 | 0.0193 | 0.0159 | met (backward Euler, CI of 77b4b33) |
+| unit_step_typical | 97 to 103 mV | 100.88 | | | met (CI of 77b4b33) |
+| power | <= 2.5 mW | 2.27 | | | met (CI of 77b4b33) |
 | loop_pm, worst loop (iref) | >= 55 deg | 66.0 | 68.0 | 65.6 | met |
-| startup, ramp 1 us / 100 us, rst_n released at 15 us | <= 20 us | 15.9 / 15.9 | 16.1 / 15.9 | 15.9 / 15.9 | met (schematic) |
+| startup, ramp 1 us / 100 us, rst_n released at 15 us | <= 20 us | 15.9 / 15.9 | 16.1 / 15.9 | 15.9 / 15.9 | met in the CI of 696507f (schematic); in the CI of 77b4b33 the 100 us ramp at slow_cold stopped with a time step too small and gave no value, so the configuration fails (Design failures, Whole circuit) |
 | direction_residual | <= 5 uV, 16 samples | -4.38 to +0.99 | | | met |
 | direction_residual_nominal | <= 5 uV | 1.06 | 0.61 | 1.75 | met |
 | pulse_charge_noise | <= 16 uV, estimate from .noise | 18.3 | 16.8 | 20.5 | missed, pending (schematic) |
@@ -56,7 +56,7 @@ make main         # the whole circuit at the typical corner, printing its figure
 
 Longer runs are make targets outside CI: `make crossings` (each block's shortest bench at the crossings of the ranges, `doc/crossings.rst`), `make direction-schedule` (codes 1 and 2 alternating for 32 samples on the decoder's schedule), `make model-mismatch` (the model bench on the 16 mismatch samples at typical), `make offset-sweep` (the updown residual against a forced ota_int offset) and `make power-blocks` (supply power of each block at typical). `make flow` runs the decoder through the stock OpenROAD flow in `$FLOW_HOME`, which CI also does as the bench `flow`. `make layout` draws the core into `build/layout/core.gds`. The datasheet's row tables and curves come from the outputs of a run by `scripts/datasheet.py`, `scripts/plots.py` and `scripts/model_plot.py`; the last two need matplotlib, which CI does not install.
 
-`make test` runs the unit tests (pytest), the Icarus logic bench around the model, `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. The CI run on a clean clone of commit 696507f (8 cores, empty HOME) passed with SIGNOFF OPEN on both configurations in 58 minutes and 305 CPU-minutes, while other simulations shared the machine, and caught all four planted faults. Most of it is the three staircase runs, the 19 updown runs, the 19 direction runs, the model bench at three corners (about 8.5 CPU-minutes each) and its fault, which reruns it at three corners.
+`make test` runs the unit tests (pytest), the Icarus logic bench around the model, `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. The CI run on a clean clone of commit 77b4b33 (8 cores, empty HOME) took 81 minutes and 454 CPU-minutes, caught all four planted faults and ended with SIGNOFF OPEN on the core configuration and SIGNOFF FAIL on ishcidac.toml, because the startup run at slow_cold with the 100 us ramp stopped; the last passing CI is that of 696507f (58 minutes, 305 CPU-minutes). The three staircase runs under backward Euler take 45 to 49 CPU-minutes each. Most of it is the three staircase runs, the 19 updown runs, the 19 direction runs, the model bench at three corners (about 8.5 CPU-minutes each) and its fault, which reruns it at three corners.
 
 ## Sign-off
 
