@@ -1,10 +1,11 @@
 startup of the references and the unit current on a VDDA ramp
 
 * SUPPLY RAMPS
-vramp src 0 pwl(0 0 {ramp} {vdd})
-rsrc src vdda 1
-vrampd srcd 0 pwl(0 0 {ramp} {vddd})
-rsrcd srcd vddd 1
+* Both regulators ramp together into the board, bond wire and pad feed of the whole-circuit
+* decks, and the IP's decoupling leaf sits on its supply pins, as on the chip.
+vramp supa 0 pwl(0 0 {ramp} {vdd})
+vrampd supd 0 pwl(0 0 {ramp} {vddd})
+.include benches/supply.spice
 
 * RESET AND REFRESH
 * rst_n is released trst after VDDA passes 90%, the shortest low time that the pin table
@@ -46,6 +47,10 @@ xcore vdda_core vssa_core xref xref vbsrcf vbsnkf vdp vdn vcasp vcasn wsp dsp ws
 + selu selub seld seldb rst rstb 0 0 0 vdda vgp vgn intp intn core
 rintp intp mid 1meg
 rintn intn mid 1meg
+
+* DECOUPLING
+* Instantiated last, so every other device keeps the mismatch draw it had without it.
+xdecap vdda 0 vddd 0 decap
 
 * MIRROR COPIES
 * One unit copy on each bias line, drains at mid-rail so they see the Vds of a real mirror.

@@ -40,46 +40,32 @@ xswn wn wsn cn vssa sg13_hv_nmos w=2u l=0.5u ng=1            ; window, high is o
 xsdn dump dsn cn vssa sg13_hv_nmos w=2u l=0.5u ng=1          ; dump, high is on, as the window
 
 * TRIM LEGS
-* Leg k is 2^(3-k) units in series, each of the sink unit's width and four times its length
-* (about 0.2% of the sink for trim0), so the legs fold into the sink array. Shorter units leave
-* more nodes that carry only a few nA, and with 28 um units the updown and direction benches
-* found no DC point at typical and slow_cold. A leg always conducts and is steered to vdn or
-* to vdda. Switching it off instead changes the gate leakage of the leg that the sink bias
-* supplies.
+* Leg k is one device of the sink unit's width and 2^(5-k) times its length, about 0.2% of
+* the sink for trim0. A leg always conducts and is steered to vdn or to vdda. Switching it
+* off instead changes the gate leakage of the leg that the sink bias supplies.
 xtinp0 trimb0 trim0 vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1
 xtinn0 trimb0 trim0 vssa vssa sg13_hv_nmos w=1u l=0.5u ng=1
 xtsw0 vdn trim0 t0_0 vssa sg13_hv_nmos w=1u l=0.5u ng=1
 xtoff0 vdda trimb0 t0_0 vssa sg13_hv_nmos w=1u l=0.5u ng=1
-xt0_1 t0_0 vbsnk t0_1 vssa sg13_hv_nmos w=0.9u l=112u ng=1
-xt0_2 t0_1 vbsnk t0_2 vssa sg13_hv_nmos w=0.9u l=112u ng=1
-xt0_3 t0_2 vbsnk t0_3 vssa sg13_hv_nmos w=0.9u l=112u ng=1
-xt0_4 t0_3 vbsnk t0_4 vssa sg13_hv_nmos w=0.9u l=112u ng=1
-xt0_5 t0_4 vbsnk t0_5 vssa sg13_hv_nmos w=0.9u l=112u ng=1
-xt0_6 t0_5 vbsnk t0_6 vssa sg13_hv_nmos w=0.9u l=112u ng=1
-xt0_7 t0_6 vbsnk t0_7 vssa sg13_hv_nmos w=0.9u l=112u ng=1
-xt0_8 t0_7 vbsnk vssa vssa sg13_hv_nmos w=0.9u l=112u ng=1
+xt0 t0_0 vbsnk vssa vssa sg13_hv_nmos w=0.9u l=896u ng=1   ; 32 sink units long
 
 xtinp1 trimb1 trim1 vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1
 xtinn1 trimb1 trim1 vssa vssa sg13_hv_nmos w=1u l=0.5u ng=1
 xtsw1 vdn trim1 t1_0 vssa sg13_hv_nmos w=1u l=0.5u ng=1
 xtoff1 vdda trimb1 t1_0 vssa sg13_hv_nmos w=1u l=0.5u ng=1
-xt1_1 t1_0 vbsnk t1_1 vssa sg13_hv_nmos w=0.9u l=112u ng=1
-xt1_2 t1_1 vbsnk t1_2 vssa sg13_hv_nmos w=0.9u l=112u ng=1
-xt1_3 t1_2 vbsnk t1_3 vssa sg13_hv_nmos w=0.9u l=112u ng=1
-xt1_4 t1_3 vbsnk vssa vssa sg13_hv_nmos w=0.9u l=112u ng=1
+xt1 t1_0 vbsnk vssa vssa sg13_hv_nmos w=0.9u l=448u ng=1   ; 16 sink units long
 
 xtinp2 trimb2 trim2 vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1
 xtinn2 trimb2 trim2 vssa vssa sg13_hv_nmos w=1u l=0.5u ng=1
 xtsw2 vdn trim2 t2_0 vssa sg13_hv_nmos w=1u l=0.5u ng=1
 xtoff2 vdda trimb2 t2_0 vssa sg13_hv_nmos w=1u l=0.5u ng=1
-xt2_1 t2_0 vbsnk t2_1 vssa sg13_hv_nmos w=0.9u l=112u ng=1
-xt2_2 t2_1 vbsnk vssa vssa sg13_hv_nmos w=0.9u l=112u ng=1
+xt2 t2_0 vbsnk vssa vssa sg13_hv_nmos w=0.9u l=224u ng=1   ; 8 sink units long
 
 xtinp3 trimb3 trim3 vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1
 xtinn3 trimb3 trim3 vssa vssa sg13_hv_nmos w=1u l=0.5u ng=1
 xtsw3 vdn trim3 t3_0 vssa sg13_hv_nmos w=1u l=0.5u ng=1
 xtoff3 vdda trimb3 t3_0 vssa sg13_hv_nmos w=1u l=0.5u ng=1
-xt3_1 t3_0 vbsnk vssa vssa sg13_hv_nmos w=0.9u l=112u ng=1
+xt3 t3_0 vbsnk vssa vssa sg13_hv_nmos w=0.9u l=112u ng=1    ; 4 sink units long
 
 * DIRECTION SELECT
 * UP sends the source to vgn and the sink to vgp, DOWN swaps them. The selected gate holds

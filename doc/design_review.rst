@@ -277,12 +277,15 @@ the schematic with the core extracted.
        (``benches/board.spice``). Every stop fell on the same edge of
        drv's opening delay, where Newton fails under gear; the
        staircase ran under trapezoidal integration until it stopped too
-       with the folded core, and now runs under backward Euler (Design
+       with the trim legs folded, and now runs under backward Euler (Design
        failures, Whole circuit).
        staircase_error, power and unit_step_typical are met again. The
-       cause of the gear stop (gear_stop) and the pads of the updown,
-       direction, trim, loops, startup, integrator and pulse_noise benches
-       (block_bench_pads) are listed in signoff/pending.
+       cause of the gear stop (gear_stop) and the pads of the
+       direction, trim, loops, integrator and pulse_noise benches
+       (block_bench_pads) are listed in signoff/pending. The startup
+       bench feeds its supplies through the board model and the decap
+       leaf; on its old 1 Ohm feed it stopped at slow_cold with the
+       100 us ramp (Design failures, Whole circuit).
    * - Q
      - The refresh, updown and direction benches hold TRACK high.
      - The refresh bench and the model bench's decks drive TRACK on the
@@ -304,9 +307,13 @@ the schematic with the core extracted.
        15.9 to 16.1 us over the three corners (``signoff sim`` of the
        startup bench, schematic). A release 1 us after VDDA passes 90%
        did not settle within the run (Design failures, Core and iref).
-       With the folded trim legs every bias current is within 2% by
-       then, and the sink current within 0.02% 46.4 to 49.8 us after the
-       ramp (Design failures, Drawn core).
+       With the trim legs folded into stacks the row read 25.9 to
+       33.2 us with the 1 us ramp, and the fold was reverted. The legs'
+       channel charge, which the quasi-static models hide in the single
+       long legs, would take as long on silicon (30.1 us at typical with
+       the non-quasi-static switch on the legs), so the row is met on the
+       models but open in the design (trim_leg_charge, Design failures,
+       Drawn core).
    * - S
      - updown_residual and direction_residual pass on 16 samples but not
        at 3 sigma.
@@ -319,13 +326,15 @@ the schematic with the core extracted.
      - The staircase residual drifts with time.
      - Traced to two causes (Design failures, Whole circuit and Drawn
        core). Trapezoidal integration adds a drift on the first pulse of
-       each train that moves with the step settings, and with the folded
-       trim legs the sink bias was still settling at the first sample
+       each train that moves with the step settings, and with the trim
+       legs folded the sink bias was still settling at the first sample
        (2.6 mV over 500 slots at typical). The staircase now runs under
        backward Euler, because trapezoidal integration and gear stop on
        drv's dump-off edge at some corner (gear_stop), and its first
        sample comes 55.9 us after power-up, after the sink bias has come
-       within 0.1 mV (46.4 to 49.8 us, ``make bias-settle``); the run prints
+       within 0.1 mV (18.8 to 24.1 us, ``make bias-settle``, and 46.4 to
+       49.8 us when the legs were stacks, which is closer to the legs'
+       channel charge on silicon); the run prints
        how far the sink gate moves during the samples. The model takes
        the idle drift of the integrators from its steps deck as LEAK_P
        and LEAK_N.

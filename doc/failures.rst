@@ -64,8 +64,8 @@ Core and iref
   the stack's length, which carries the same current within 5%. The
   refresh and updown benches still find no DC point at slow_cold even with
   the legs removed, so the legs were not the only cause (see Benches).
-  That single device made the drawn core about 899 um wide. The legs are
-  now stacks of 112 um units (see Drawn core).
+  That single device made the drawn core about 899 um wide. Stacks of
+  112 um units were tried and reverted (see Drawn core).
 - With drv in place of the bench window sources the unit step was
   95.1 mV at typical, because the make-before-break overlap of about
   1.4 ns at each end of the window splits the current between the two
@@ -456,9 +456,19 @@ Whole circuit
   stops, with VDDA near 1.76 V: DIR is low, and its pull-down with the
   gate on VDDD only starts to conduct as VDDD passes its threshold, so
   the latch, undefined until then, regenerates on the ramp (dirl 0.91
-  to 1.07 V and dirh 0.94 to 0.83 V over the last 12 ns). Not mended:
-  a defined power-up state of the level shifters, or the fold reverted,
-  each needs a CI run.
+  to 1.07 V and dirh 0.94 to 0.83 V over the last 12 ns).
+- The same CI run also missed the startup row with the 1 us ramp: 29.0 /
+  33.2 / 25.9 us at typical / slow_cold / fast_hot against 20 us, where
+  the single long legs had read 15.9 to 16.1 us. The fold is reverted
+  (Drawn core). The startup bench now feeds both supplies through the
+  board model and the decap leaf (``benches/supply.spice``), as the
+  whole-circuit decks do. On the folded core that alone ran the 100 us
+  ramp at slow_cold through (15.9 us), and so did a 10 fF capacitor
+  from dirl to VDDA on the old feed, which gives the DIR shifter a
+  power-up state; the capacitor was not taken, because the supply feed
+  is what the bench lacked (finding P). With the single long legs and
+  the board feed the row reads 15.9 to 16.1 us at the six cases
+  (``signoff sim`` of the startup bench, extracted core).
 
 Model
 -----
@@ -514,6 +524,25 @@ Drawn core
   (both with the clock stopped through the power-up). The staircase now
   starts 1100 slots in, with the clock stopped through most of the
   power-up, and prints how far the sink gate moves during the run.
+- The fold missed the startup row with the 1 us ramp (29.0 / 33.2 /
+  25.9 us at typical / slow_cold / fast_hot against 20 us, clean-clone CI
+  of 77b4b33), and is reverted: the legs are single devices 112 to 896 um
+  long again (core_area is listed again). Saving the gate lines at
+  typical showed the sink gate 8 mV short at 15 us, the stacks' inner
+  nodes moving by volts until about 20 us, and the filtered sink gate
+  pulled 12 mV further down after REFRESH ended, as the stacks drew their
+  channel charge through the filter's 318 kOhm.
+- That slow start is the channel charge of the legs, which the single
+  long devices hide. The kit's model cards set PSP's non-quasi-static
+  switch (swnqs) only with rfmode=1, so every device is simulated
+  quasi-static, and the channel of a single 896 um device follows its
+  gate at once. With rfmode=1 on the four unfolded legs alone (a
+  diagnosis only: rfmode also changes the parasitic terms), the startup
+  bench at typical with the 1 us ramp read 30.1 us, as the folded stacks
+  did. A silicon core with legs this long would start as slowly, so
+  the met startup row rests on the quasi-static model; legs with a small
+  gate area (a leg current divided from one unit) would remove it
+  (listed, trim_leg_charge).
 - The row direction_charge (extracted core alone, virtual grounds 5 mV
   apart) misses 0.02 fC a side. With the window and dump overlapping at
   both edges it read 0.51 fC at typical, with break before make at both

@@ -1,10 +1,9 @@
 Sink trim
 =========
 
-The sink carries four binary trim legs next to its sixteen unit devices. Each leg is a series
-stack of 8, 4, 2 or 1 units (trim0 to trim3) of the sink's width and four times its length, so
-its weight tracks the sink over corners. On the schematic at typical the legs are within 3.1% of
-binary (trim3 the shortest of the four). A leg always conducts and is steered either into the regulated sink drain or to vdda.
+The sink carries four binary trim legs next to its sixteen unit devices. Each leg is one device
+of the sink unit's width and 32, 16, 8 or 4 times its length (trim0 to trim3), so its weight
+tracks the sink over corners. A leg always conducts and is steered either into the regulated sink drain or to vdda.
 Switching a leg off instead changed the gate leakage that the sink bias supplies, and that moved
 the sink by about 0.3% per leg.
 
