@@ -469,15 +469,6 @@ Whole circuit
   is what the bench lacked (finding P). With the single long legs and
   the board feed the row reads 15.9 to 16.1 us at the six cases
   (``signoff sim`` of the startup bench, extracted core).
-- In the clean-clone CI of the trim ladder (commit 6951e58) the staircase
-  at slow_cold ended at its first time point with glibc's "corrupted size
-  vs. prev_size", a heap corruption inside ngspice with the decoder's
-  d_cosim (Icarus) instance, while the typical and fast_hot staircases of
-  the same run went on. The same deck rerun by hand went past that point,
-  and no earlier run of the deck had crashed, so the crash is not
-  deterministic. The run was stopped and CI was run again on the next
-  commit, with this note as its only change; the cause in ngspice is not
-  found (listed, cosim_crash).
 
 Model
 -----
