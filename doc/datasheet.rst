@@ -101,9 +101,8 @@ Trim
 
 The documented search (doc/trim.rst) picks code 8 without mismatch at every corner. A code found
 at 27 C holds over temperature: on the 16 mismatch samples at typical, the imbalance at the
-code found at 27 C reads at most 0.116% at 0 C (15 samples; sample 7 found no DC point there)
-and 0.177% at 85 C, against 0.2% (doc/trim.rst, Temperature, extracted core with the trim
-ladder).
+code found at 27 C reads at most 0.097% at 0 C and 0.159% at 85 C, against 0.2% (doc/trim.rst,
+Temperature, extracted core).
 
 Power
 -----
