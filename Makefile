@@ -38,7 +38,7 @@ build/layout/core.gds: layout/core.py circuits/core.spice
 
 # refreshes the committed picture of the layout
 core-picture: build/layout/core.gds
-	$(PYTHON) layout/snapshot.py $< doc/core_layout.png --width 1000 --height 1600
+	$(PYTHON) layout/snapshot.py $< doc/core_layout.png --width 1600 --height 1000
 
 # CROSSINGS
 # Each block's shortest bench once at the crossings of the supply, temperature and passive

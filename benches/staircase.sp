@@ -12,8 +12,9 @@ whole-circuit staircase with the decoder in d_cosim
 * Both supplies ramp up in 1 us with rst_n low, and the run starts from zero without an
 * operating point. The first sample starts 1100 slots (55.9 us) in. The sink bias is the last
 * reference to settle: it comes within 0.1 mV (0.02% of the sink current) of its final value
-* 15.0 to 20.2 us after the supply ramp starts (benches/bias_settle.sp), so the power-up leaves
-* more than twice that. The run prints how far it moves from t0 to the last sample.
+* 18.8 to 24.1 us after the supply ramp starts (benches/bias_settle.sp), and 46.4 to 49.8 us
+* with the trim legs drawn as stacks, which is nearer to their channel charge on silicon
+* (Design failures, Drawn core). The run prints how far it moves from t0 to the last sample.
 vvdda supa 0 pwl(0 0 1u {vdd})
 vvddd supd 0 pwl(0 0 1u {vddd})
 

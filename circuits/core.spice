@@ -40,51 +40,32 @@ xswn wn wsn cn vssa sg13_hv_nmos w=2u l=0.5u ng=1            ; window, high is o
 xsdn dump dsn cn vssa sg13_hv_nmos w=2u l=0.5u ng=1          ; dump, high is on, as the window
 
 * TRIM LEGS
-* The four legs divide one sink unit's current in a ladder of sink units (an M-2M divider):
-* every device has its gate on vbsnk and its body on vssa, and every leg ends in a saturated
-* drain, so the division is binary in any region of operation. The series units xtl1 to xtl4
-* run from vssa up the ladder, and each leg is two units in series from one ladder node to its
-* steering switches. trim3 takes a quarter of a unit, trim0 a thirty-second, about 0.2% of the
-* sink. A termination of two units at the last node sends its thirty-second to vdda. Each inner
-* node carries 39 nA or more and each unit is 28 um long, so the ladder's channel charge follows
-* the gate line. Single legs 112 to 896 um long held the sink current off its value for about
-* 30 us after power-up once their channel charge was modelled (Design failures, Drawn core).
-* A leg always conducts and is steered to vdn or to vdda. Switching it off instead changes the
-* gate leakage of the leg that the sink bias supplies.
-xtl1 tl1 vbsnk vssa vssa sg13_hv_nmos w=0.9u l=28u ng=1       ; ladder, half a unit through it
-xtl2 tl2 vbsnk tl1 vssa sg13_hv_nmos w=0.9u l=28u ng=1
-xtl3 tl3 vbsnk tl2 vssa sg13_hv_nmos w=0.9u l=28u ng=1
-xtl4 tl4 vbsnk tl3 vssa sg13_hv_nmos w=0.9u l=28u ng=1
-xtea tle vbsnk tl4 vssa sg13_hv_nmos w=0.9u l=28u ng=1        ; termination, a thirty-second
-xteb vdda vbsnk tle vssa sg13_hv_nmos w=0.9u l=28u ng=1
-
+* Leg k is one device of the sink unit's width and 2^(5-k) times its length, about 0.2% of
+* the sink for trim0. A leg always conducts and is steered to vdn or to vdda. Switching it
+* off instead changes the gate leakage of the leg that the sink bias supplies.
 xtinp0 trimb0 trim0 vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1
 xtinn0 trimb0 trim0 vssa vssa sg13_hv_nmos w=1u l=0.5u ng=1
 xtsw0 vdn trim0 t0_0 vssa sg13_hv_nmos w=1u l=0.5u ng=1
 xtoff0 vdda trimb0 t0_0 vssa sg13_hv_nmos w=1u l=0.5u ng=1
-xt0a t0m vbsnk tl4 vssa sg13_hv_nmos w=0.9u l=28u ng=1        ; a thirty-second of a unit
-xt0b t0_0 vbsnk t0m vssa sg13_hv_nmos w=0.9u l=28u ng=1
+xt0 t0_0 vbsnk vssa vssa sg13_hv_nmos w=0.9u l=896u ng=1   ; 32 sink units long
 
 xtinp1 trimb1 trim1 vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1
 xtinn1 trimb1 trim1 vssa vssa sg13_hv_nmos w=1u l=0.5u ng=1
 xtsw1 vdn trim1 t1_0 vssa sg13_hv_nmos w=1u l=0.5u ng=1
 xtoff1 vdda trimb1 t1_0 vssa sg13_hv_nmos w=1u l=0.5u ng=1
-xt1a t1m vbsnk tl3 vssa sg13_hv_nmos w=0.9u l=28u ng=1        ; a sixteenth
-xt1b t1_0 vbsnk t1m vssa sg13_hv_nmos w=0.9u l=28u ng=1
+xt1 t1_0 vbsnk vssa vssa sg13_hv_nmos w=0.9u l=448u ng=1   ; 16 sink units long
 
 xtinp2 trimb2 trim2 vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1
 xtinn2 trimb2 trim2 vssa vssa sg13_hv_nmos w=1u l=0.5u ng=1
 xtsw2 vdn trim2 t2_0 vssa sg13_hv_nmos w=1u l=0.5u ng=1
 xtoff2 vdda trimb2 t2_0 vssa sg13_hv_nmos w=1u l=0.5u ng=1
-xt2a t2m vbsnk tl2 vssa sg13_hv_nmos w=0.9u l=28u ng=1        ; an eighth
-xt2b t2_0 vbsnk t2m vssa sg13_hv_nmos w=0.9u l=28u ng=1
+xt2 t2_0 vbsnk vssa vssa sg13_hv_nmos w=0.9u l=224u ng=1   ; 8 sink units long
 
 xtinp3 trimb3 trim3 vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1
 xtinn3 trimb3 trim3 vssa vssa sg13_hv_nmos w=1u l=0.5u ng=1
 xtsw3 vdn trim3 t3_0 vssa sg13_hv_nmos w=1u l=0.5u ng=1
 xtoff3 vdda trimb3 t3_0 vssa sg13_hv_nmos w=1u l=0.5u ng=1
-xt3a t3m vbsnk tl1 vssa sg13_hv_nmos w=0.9u l=28u ng=1        ; a quarter
-xt3b t3_0 vbsnk t3m vssa sg13_hv_nmos w=0.9u l=28u ng=1
+xt3 t3_0 vbsnk vssa vssa sg13_hv_nmos w=0.9u l=112u ng=1    ; 4 sink units long
 
 * DIRECTION SELECT
 * UP sends the source to vgn and the sink to vgp, DOWN swaps them. The selected gate holds

@@ -23,8 +23,8 @@ xcc vbsrc vdda cap_cmim w=52u l=52u                          ; 4 pF, dominant po
 
 * SINK BRANCH
 * Near 16/16.25 of a unit because the sink carries the code-8 trim leg on top of its sixteen
-* units. The last 0.1% puts nominal at code 8 at every corner (+0.00, +0.04 and +0.01% at typical, slow_cold and fast_hot).
-xcopy vbsnk vbsrc vdda vdda sg13_hv_pmos w=5.311u l=11.2u ng=1  ; copy of a source unit, narrowed
+* units. The last 0.1% puts nominal at code 8 at every corner (-0.00, +0.05 and -0.00%).
+xcopy vbsnk vbsrc vdda vdda sg13_hv_pmos w=5.315u l=11.2u ng=1  ; copy of a source unit, narrowed
 xdsnk1 vbsnk vbsnk vssa vssa sg13_hv_nmos w=0.9u l=28u ng=1    ; four copies of a sink unit
 xdsnk2 vbsnk vbsnk vssa vssa sg13_hv_nmos w=0.9u l=28u ng=1
 xdsnk3 vbsnk vbsnk vssa vssa sg13_hv_nmos w=0.9u l=28u ng=1

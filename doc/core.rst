@@ -19,21 +19,15 @@ Arrangement
   aligned column by column and mirrored about the vertical axis. The
   reset and select gates to vgp are on the left and those to vgn on the
   right, with the window switches on the axis.
-- The four source units are in one row with a dummy at each end.
-- The sixteen sink units are in four rows of four, each row over its own
-  substrate tap, with the two dummies in a row below them.
-- The trim ladder's fourteen units, each the sink unit's size, are in
-  rows of four below the dummies, from vssa up: each series unit is
-  followed by the two units of the leg that leaves the node above it,
-  and the termination comes last. The four nets that two rows share
-  climb between their channels in Metal3 right of the switches. The
-  ladder shares no centroid with the sink, and the trim takes up the
-  gradient between them.
-- The core is about 123 by 259 um (31,777 um2), about as wide as its
-  capacitor array (116 um). Single legs 4 to 32 sink units long had made
-  it about 899 by 223 um, and legs folded as series stacks of 112 um
-  units about 123 by 318 um, but both kinds of leg held the start-up
-  past its row (Design failures, Drawn core).
+- The four source units are in one row with a dummy at each end. The
+  sixteen sink units are in one row with a dummy at each end and a
+  substrate tap after every second device.
+- Each trim leg has its own row, centred on the axis, over a substrate tap
+  of its own length. The legs are copies of the sink unit's width and 4
+  to 32 times its length, so the longest (896 um) sets the width of the
+  core, about 899 by 223 um. Legs folded as series stacks of 112 um
+  units made the core about 123 by 318 um but slowed the start-up past
+  its row, and were reverted (Design failures, Drawn core).
 - The two capacitors are sixteen 1 pF units in a 4 by 4 checkerboard, so
   the vgp and vgn halves share a centroid. Every unit has a vgp line on
   one side and a vgn line on the other and reaches its own line by the
@@ -45,7 +39,7 @@ Arrangement
 Results
 -------
 
-From ``signoff run signoff/core.toml`` on the work tree with the trim ladder:
+From ``signoff run signoff/core.toml`` on the work tree:
 
 .. list-table::
    :header-rows: 1
@@ -57,10 +51,9 @@ From ``signoff run signoff/core.toml`` on the work tree with the trim ladder:
    * - LVS
      - match
    * - extraction
-     - capacitance only, about 1.2 pF of wiring
+     - capacitance only, about 1.1 pF of wiring
    * - direction_charge, at most 0.02 fC a side
-     - 0.099 / 0.101 / 0.103 fC at slow_cold / typical / fast_hot,
-       extracted (missed, listed)
+     - 0.099 to 0.103 fC over the three corners, extracted (missed, listed)
    * - fault ``tests/faults/capacitor_via.patch``
      - caught by LVS
 

@@ -55,10 +55,12 @@ clk                             19.6608 MHz, duty cycle 48 to 52% (the unit step
                                 2 ps rms
 rst_n at power-up               low for at least 15 us after VDDA passes 90% of its value
 gain after power-up             the sink current comes within 0.02% of its final value
-                                17.1 / 20.2 / 15.0 us after the supply ramp starts at
+                                20.6 / 24.1 / 18.8 us after the supply ramp starts at
                                 typical / slow_cold / fast_hot (``make bias-settle``:
                                 references, core and integrators held in REFRESH,
-                                extracted core)
+                                extracted core, quasi-static devices); the trim legs'
+                                own channel charge may take about 50 us (trim_leg_charge
+                                in signoff/pending)
 trim                            set before rst_n is released, static afterwards
 load                            40 kOhm between outp and outn, 10 pF on each side
 supply decoupling               on chip, 506 pF on VDDA and 101 pF on VDDD
@@ -132,8 +134,8 @@ Curves
 
 ``scripts/plots.py`` draws the held staircase at the three corners against the ideal from the
 staircase runs of the clean-clone CI run of commit 696507f. The spectrum is the model's at slow_cold, the worst corner, from
-``scripts/model_plot.py`` (doc/model.rst). The layouts are rendered by ``layout/snapshot.py``. The drawn core is about 123 by 259 um
-(31,777 um2, from ``signoff run`` of the core configuration).
+``scripts/model_plot.py`` (doc/model.rst). The layouts are rendered by ``layout/snapshot.py``. The drawn core is about 899 by 223 um,
+set by the longest trim leg (core_area in signoff/pending).
 
 .. image:: staircase.png
    :width: 80%
@@ -142,7 +144,7 @@ staircase runs of the clean-clone CI run of commit 696507f. The spectrum is the 
    :width: 80%
 
 .. image:: core_layout.png
-   :width: 50%
+   :width: 100%
 
 .. image:: decoder_layout.png
    :width: 50%

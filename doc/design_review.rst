@@ -88,12 +88,10 @@ First review
    * - 8
      - The trim is set at 27 C but the imbalance moves with temperature.
      - medium
-     - The trim legs divide one sink unit's current in a ladder of sink
-       units, so they track the sink over corners. The headroom budget
-       carries 0.5% of drift.
+     - Trim legs are stacks of units of the sink's width, so they track
+       the sink over corners. The headroom budget carries 0.5% of drift.
      - trim search at 0, 27 and 85 C on the 16 samples at typical, worst
-       0.177% at 85 C with the 27 C code; sample 7 found no DC point at
-       0 C (``doc/trim.rst``)
+       0.159% at 85 C with the 27 C code (``doc/trim.rst``)
    * - 9
      - The mismatch runs took most of the CI time.
      - medium
@@ -310,12 +308,12 @@ the schematic with the core extracted.
        startup bench, schematic). A release 1 us after VDDA passes 90%
        did not settle within the run (Design failures, Core and iref).
        With the trim legs folded into stacks the row read 25.9 to
-       33.2 us with the 1 us ramp. The single long legs hid the same
-       channel charge in the quasi-static models (30.1 us at typical with
-       the non-quasi-static switch on the legs). The legs are now a
-       ladder of sink units, and the row reads 15.9 to 16.0 us on the
-       extracted core, and the same with the non-quasi-static switch on
-       every sink-sized device (Design failures, Drawn core).
+       33.2 us with the 1 us ramp, and the fold was reverted. The legs'
+       channel charge, which the quasi-static models hide in the single
+       long legs, would take as long on silicon (30.1 us at typical with
+       the non-quasi-static switch on the legs), so the row is met on the
+       models but open in the design (trim_leg_charge, Design failures,
+       Drawn core).
    * - S
      - updown_residual and direction_residual pass on 16 samples but not
        at 3 sigma.
@@ -334,8 +332,9 @@ the schematic with the core extracted.
        backward Euler, because trapezoidal integration and gear stop on
        drv's dump-off edge at some corner (gear_stop), and its first
        sample comes 55.9 us after power-up, after the sink bias has come
-       within 0.1 mV (15.0 to 20.2 us with the trim ladder, ``make
-       bias-settle``); the run prints
+       within 0.1 mV (18.8 to 24.1 us, ``make bias-settle``, and 46.4 to
+       49.8 us when the legs were stacks, which is closer to the legs'
+       channel charge on silicon); the run prints
        how far the sink gate moves during the samples. The model takes
        the idle drift of the integrators from its steps deck as LEAK_P
        and LEAK_N.

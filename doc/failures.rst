@@ -540,23 +540,9 @@ Drawn core
   diagnosis only: rfmode also changes the parasitic terms), the startup
   bench at typical with the 1 us ramp read 30.1 us, as the folded stacks
   did. A silicon core with legs this long would start as slowly, so
-  the met startup row rested on the quasi-static model.
-- The legs now divide one sink unit's current in an M-2M ladder of
-  fourteen units of the sink's size (0.9 by 28 um), all gated by the
-  sink bias, with a termination to vdda. The gate area on the sink line
-  fell from 1512 to 353 um2, and every inner node carries 39 nA or more.
-  With rfmode=1 on every 28 um NMOS (sink units, ladder and iref's sink
-  diodes) the startup bench read 15.9 us at typical and slow_cold with
-  the 1 us ramp, the same as without it, and the six startup cases read
-  15.9 to 16.0 us on the extracted core. The ladder's legs are binary
-  where the single legs were not quite, so the sink sat 0.07% high at
-  code 8; iref's sink copy went from 5.315 to 5.311 um, which put code 8
-  at +0.002 / +0.036 / +0.006% at typical / slow_cold / fast_hot. The
-  sink gate comes within 0.1 mV after 17.1 / 20.2 / 15.0 us (``make
-  bias-settle``, extracted core). The ladder and the sink are drawn in
-  rows of four, and the core is about 123 by 259 um. In the trim bench
-  at 0 C one or two of the 16 mismatch samples lost their DC point;
-  guesses for the ladder's inner nodes recovered one (doc/trim.rst).
+  the met startup row rests on the quasi-static model; legs with a small
+  gate area (a leg current divided from one unit) would remove it
+  (listed, trim_leg_charge).
 - The row direction_charge (extracted core alone, virtual grounds 5 mV
   apart) misses 0.02 fC a side. With the window and dump overlapping at
   both edges it read 0.51 fC at typical, with break before make at both

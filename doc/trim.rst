@@ -1,10 +1,9 @@
 Sink trim
 =========
 
-The sink carries four binary trim legs next to its sixteen unit devices. The legs divide one
-sink unit's current in a ladder of units of the sink's size (an M-2M divider with every gate on
-the sink bias and every leg ending in a saturated drain), so trim0 to trim3 carry a thirty-second
-to a quarter of a unit and their weights track the sink over corners. A leg always conducts and is steered either into the regulated sink drain or to vdda.
+The sink carries four binary trim legs next to its sixteen unit devices. Each leg is one device
+of the sink unit's width and 32, 16, 8 or 4 times its length (trim0 to trim3), so its weight
+tracks the sink over corners. A leg always conducts and is steered either into the regulated sink drain or to vdda.
 Switching a leg off instead changed the gate leakage that the sink bias supplies, and that moved
 the sink by about 0.3% per leg.
 
@@ -34,7 +33,7 @@ iref, both regulating amplifiers and the core from ``$SIGNOFF_HEADER`` and ``$SI
 The window switches are open, the dump switches closed and the integrator nodes held at VCM
 through the reset switches. An ammeter in DUMP reads the net current that the two cells return
 to VCM, and one in the core supply reads the source current (together with the trim
-legs steered to vdda and the ladder's termination, at most 3.1% of it).
+legs steered to vdda, at most 3% of it).
 
 Every reading of a run comes from one ngspice session in pipe mode, so all of them share one
 mismatch draw. The script sets the trim pins, asks for an operating point and reads the answer,
@@ -71,9 +70,9 @@ Status
 ------
 
 The core is simulated from its extracted layout (capacitance only) and the other blocks from
-their schematics. With the trim ladder, ``signoff sim`` of the trim bench picked code 8 without
-mismatch at typical, slow_cold and fast_hot (+0.002%, +0.036% and +0.006%), and the 16 mismatch
-samples at typical read 0.009% to 0.089%. Every transient check agreed with its operating point
+their schematics. In the clean-clone CI run of commit b13a6b9 the search picked code 8 without
+mismatch at typical, slow_cold and fast_hot (0.011%, 0.038% and 0.026%), and the 16 mismatch
+samples at typical read 0.014% to 0.095%. Every transient check agreed with its operating point
 within 0.02%. The trim0 step is about 0.19% at typical.
 
 Temperature
@@ -81,36 +80,33 @@ Temperature
 
 The trim is found once, at 27 C. We ran the search at typical (tt, 3.3 V) at 0 C, 27 C and 85 C
 on the 16 mismatch samples and without mismatch (``signoff sim signoff/ishcidac.toml trim
---corner typical --samples 16 --at temp=0,27,85`` on the revision that added the trim ladder,
-extracted core) and read, at each temperature, the imbalance of the code that the search picked
-at 27 C. The search visits that code at every temperature, so no extra reading is needed.
+--corner typical --samples 16 --at temp=0,27,85`` on the revision that added this section,
+extracted core) and read, at each temperature, the imbalance of the code that
+the search picked at 27 C. The search visits that code at every temperature, so no extra
+reading is needed.
 
 ============ ====== ============ ============ ============
 sample       code   at 0 C       at 27 C      at 85 C
 ============ ====== ============ ============ ============
-nominal      8      -0.019%      +0.002%      +0.058%
-1            7      -0.040%      -0.025%      +0.022%
-2            8      -0.099%      -0.082%      -0.033%
-3            9      -0.075%      -0.057%      -0.006%
-4            9      +0.003%      +0.009%      +0.040%
-5            8      -0.034%      -0.016%      +0.037%
-6            6      -0.011%      +0.026%      +0.114%
-7            7      no DC point  -0.075%      +0.009%
-8            6      -0.040%      +0.011%      +0.130%
-9            6      +0.010%      +0.044%      +0.129%
-10           5      -0.116%      -0.075%      +0.019%
-11           7      +0.053%      +0.089%      +0.177%
-12           8      -0.049%      -0.026%      +0.037%
-13           11     -0.074%      -0.061%      -0.022%
-14           7      -0.102%      -0.077%      -0.013%
-15           8      -0.094%      -0.067%      +0.003%
-16           8      +0.005%      +0.013%      +0.047%
+nominal      8      -0.018%      -0.011%      +0.027%
+1            7      +0.063%      +0.065%      +0.093%
+2            9      -0.066%      -0.068%      -0.046%
+3            9      -0.089%      -0.085%      -0.054%
+4            8      +0.014%      +0.013%      +0.039%
+5            8      +0.037%      +0.046%      +0.089%
+6            8      -0.044%      -0.032%      +0.016%
+7            7      -0.030%      -0.014%      +0.043%
+8            8      +0.021%      +0.037%      +0.097%
+9            5      -0.001%      +0.023%      +0.095%
+10           4      +0.047%      +0.077%      +0.159%
+11           7      +0.050%      +0.072%      +0.141%
+12           8      -0.089%      -0.074%      -0.021%
+13           10     +0.049%      +0.042%      +0.053%
+14           7      +0.012%      +0.024%      +0.071%
+15           8      +0.041%      +0.051%      +0.095%
+16           7      +0.097%      +0.095%      +0.114%
 ============ ====== ============ ============ ============
 
-The worst is 0.177% at 85 C (sample 11), inside the 0.2% of the imbalance row, so a trim found
-at room temperature holds over the temperature range at typical on these samples. The drift is
-towards a short sink at 85 C. At 0 C sample 7 found no DC point at code 6 (ngspice fell back to
-a transient op, which the bench refuses); the bench gives the ladder's inner nodes guesses, which
-recovered another sample on an earlier drawing of the ladder. The 27 C runs, which CI makes, all
-reached DC. With the single trim legs of the revision before, the worst was 0.159% at 85 C over
-other mismatch draws (the draws follow the device list).
+The worst is 0.159% at 85 C (sample 10), inside the 0.2% of the imbalance row, so a trim found
+at room temperature holds over the temperature range at typical. The drift is mostly towards a
+short sink at 85 C.

@@ -22,8 +22,7 @@ SIZES = {
 }
 SOURCE_UNITS = 4
 SINK_UNITS = 16
-TRIM_BITS = 4                      # ladder legs xt0a/b to xt3a/b, units of the sink size
-ARRAY_COLUMNS = 4                  # sink and ladder units a row, about the width of the capacitors
+LEGS = [(0.9, 896, 1), (0.9, 448, 1), (0.9, 224, 1), (0.9, 112, 1)]   # xt0 to xt3
 CINT_UNITS = 8                     # square cap_cmim units in each 8 pF capacitor
 CINT_SIDE = 25.81
 CINT_COLUMNS = 4
@@ -69,15 +68,11 @@ def expected_devices():
     for name in ("xrpp", "xrnp"):
         devices[name] = (pmos, *SIZES["reset_p"])
         devices[name[:-1] + "n"] = (nmos, *SIZES["reset_n"])
-    for k in range(TRIM_BITS):
+    for k, leg in enumerate(LEGS):
         devices[f"xtinp{k}"] = (pmos, *SIZES["trim_p"])
         for name in ("xtinn", "xtsw", "xtoff"):
             devices[f"{name}{k}"] = (nmos, *SIZES["trim_n"])
-        for half in "ab":
-            devices[f"xt{k}{half}"] = (nmos, *SIZES["sink"])
-        devices[f"xtl{k + 1}"] = (nmos, *SIZES["sink"])
-    for name in ("xtea", "xteb"):
-        devices[name] = (nmos, *SIZES["sink"])
+        devices[f"xt{k}"] = (nmos, *leg)
     for side in "pn":
         for k in range(1, CINT_UNITS + 1):
             devices[f"xcint{side}{k}"] = ("cap_cmim", CINT_SIDE, CINT_SIDE, 1)
@@ -143,25 +138,10 @@ def source_row():
     return with_taps([Mos("xsrcd1", "vdda", "vdda", "vdp"), *units, Mos("xsrcd2", "vdp", "vdda", "vdda")], "ntap1")
 
 
-def ladder_rows():
-    """The trim ladder from vssa, four units a row: each series unit, then the two units of the
-    leg that leaves the node above it, and the termination last. Nets that two rows share climb
-    between their channels in Metal3 right of the switches."""
-    units = []
-    for n in range(1, TRIM_BITS + 1):
-        k = TRIM_BITS - n                      # the leg that leaves node tl<n>
-        below = "vssa" if n == 1 else f"tl{n - 1}"
-        units += [Mos(f"xtl{n}", below, "vbsnk", f"tl{n}"),
-                  Mos(f"xt{k}a", f"tl{n}", "vbsnk", f"t{k}m"), Mos(f"xt{k}b", f"t{k}m", "vbsnk", f"t{k}")]
-    units += [Mos("xtea", f"tl{TRIM_BITS}", "vbsnk", "tle"), Mos("xteb", "tle", "vbsnk", "vdda")]
-    return [units[k:k + ARRAY_COLUMNS] for k in range(0, len(units), ARRAY_COLUMNS)]
-
-
-def sink_rows():
+def sink_row():
     units = [Mos(f"xsnk{k}", *(("vdn", "vbsnk", "vssa") if k % 2 else ("vssa", "vbsnk", "vdn")))
              for k in range(1, SINK_UNITS + 1)]
-    dummies = [Mos("xsnkd1", "vssa", "vssa", "vdn"), Mos("xsnkd2", "vdn", "vssa", "vssa")]
-    return [dummies] + [units[k:k + ARRAY_COLUMNS] for k in range(0, SINK_UNITS, ARRAY_COLUMNS)]
+    return with_taps([Mos("xsnkd1", "vssa", "vssa", "vdn"), *units, Mos("xsnkd2", "vdn", "vssa", "vssa")], "ptap1")
 
 
 def switch_columns():
@@ -193,6 +173,8 @@ def switch_columns():
 # Where they differ (the centre columns) the NMOS net sits lower in the middle channel, so drops
 # from the two rows never overlap there.
 CHANNELS = {
+    **{f"leg{k}": ["vssa", "vbsnk", f"t{k}"] for k in range(len(LEGS))},
+    "sink": ["vssa", "vbsnk", "vdn"],
     "lower": ["vdda", "vssa", "vdn", "t0 t2", "t1 t3", "trim0 trim2", "trim1 trim3", "vcasn", "wsn", "dsn",
               "selu", "seld", "rst"],
     "middle": ["cn", "wn", "vgp vgn", "xref", "dump", "trimb0 trimb2", "trimb1 trimb3", "wp", "cp"],
@@ -213,7 +195,6 @@ class Drawing:
         self.ends = {}             # (channel, net): [x]
         self.track_y = {}          # (channel, net): y
         self.risers = {}           # net: x
-        self.channels = {name: list(levels) for name, levels in CHANNELS.items()}
 
     def box(self, layer, x0, y0, x1, y1):
         spec = LAYERS[layer] if isinstance(layer, str) else layer
@@ -254,7 +235,7 @@ class Drawing:
         """The channel above is taken first where both carry the net."""
         for side in ("up", "down"):
             name = channels.get(side)
-            if name and any(net in level.split() for level in self.channels[name]):
+            if name and any(net in level.split() for level in CHANNELS[name]):
                 return side, name
         raise SystemExit(f"layout/core.py: no channel carries {net}")
 
@@ -293,47 +274,14 @@ class Drawing:
             x += width + GAP
         return x - GAP
 
-    def array_row(self, name, elements, y):
-        """Draws one row of the sink array over its own substrate tap, with its channel above, and
-        returns the channel's upper edge and the row's half width."""
-        width = sum(e.width for e in elements) + GAP * (len(elements) - 1)
-        left = -width / 2
-        self.pcell("ptap1", left - 1.6, y, w=f"{width + 1.6}u", l="0.78u")
-        tap_top = y + 0.78
-        y = tap_top + 1.0
-        top = y + max(e.height for e in elements)
-
-        terminals, x = [], left
-        for element in elements:
-            terminals += [(x + 0.15, element.nets[0]), (x + element.width - 0.15, element.nets[2])]
-            x += element.width + GAP
-        nets = []
-        for _, net in terminals:
-            if net not in nets and net not in ("vssa", "vbsnk"):
-                nets.append(net)
-        self.channels[name] = ["vssa", "vbsnk"] + nets
-
-        channels = {"up": name}
-        x = left
-        for element in elements:
-            self.pcell(element.kind, x, y, w=f"{element.w}u", l=f"{element.l}u", ng="1")
-            self.gate(x + 0.34 + element.l / 2, y, top, element.nets[1], channels)
-            x += element.width + GAP
-        for x, net in terminals:
-            self.drop(x, y, top, net, channels)
-
-        # tap to vssa, left of the row
-        self.drops.setdefault(name, []).append((left - 1.2, tap_top - 0.3, "vssa"))
-        return self.channel(name, top), width / 2 + 1.6
-
     # CHANNELS
 
     def channel(self, name, bottom):
         """Places the tracks of one channel from its lower edge and returns its upper edge."""
-        for level, nets in enumerate(self.channels[name]):
+        for level, nets in enumerate(CHANNELS[name]):
             for net in nets.split():
                 self.track_y[name, net] = bottom + EDGE + level * PITCH
-        return bottom + 2 * EDGE + (len(self.channels[name]) - 1) * PITCH
+        return bottom + 2 * EDGE + (len(CHANNELS[name]) - 1) * PITCH
 
     def wire(self):
         """Draws the Metal1 drops, the Metal2 tracks and the Metal3 risers once every element is placed."""
@@ -434,18 +382,24 @@ def draw(path):
 
     halves = []
 
-    # SINK ARRAY
-    # The trim ladder from the bottom, the two dummies, then the sink units under the switches.
-    rows = ladder_rows() + sink_rows()
-    for r, row in enumerate(rows):
-        y, half = d.array_row(f"row{r}", row, y)
-        halves.append(half)
-    counts = {}
-    for r in range(len(rows)):
-        for level in d.channels[f"row{r}"]:
-            counts[level] = counts.get(level, 0) + 1
-    shared = [net for net, count in counts.items()
-              if count > 1 and net not in RISERS_LEFT + RISERS_RIGHT]
+    # TRIM LEGS
+    # One leg a row, centred on the axis, each over a substrate tap as long as itself.
+    for k in range(len(LEGS)):
+        drain, source = (f"t{k}", "vssa") if k < 2 else ("vssa", f"t{k}")
+        leg = Mos(f"xt{k}", drain, "vbsnk", source)
+        d.pcell("ptap1", -leg.width / 2, y, w=f"{leg.width}u", l="0.78u")
+        tap_top = y + 0.78
+        y = tap_top + 1.0
+        halves.append(d.row([leg], y, "bottom", {"up": f"leg{k}"})[0])
+        strip = leg.width / 2 - 0.15 if k < 2 else -leg.width / 2 + 0.15
+        d.box("Metal1", strip - 0.08, tap_top - 0.3, strip + 0.08, y + 0.1)
+        y = d.channel(f"leg{k}", y + leg.height)
+
+    # SINK
+    y = d.channel("sink", y)
+    half, height = d.row(sink_row(), y, "bottom", {"down": "sink"})
+    halves.append(half)
+    y += height
 
     # SWITCHES
     columns = switch_columns()
@@ -468,7 +422,7 @@ def draw(path):
     # RISERS
     for k, net in enumerate(RISERS_LEFT):
         d.risers[net] = -right - 3.0 - k * 1.0
-    for k, net in enumerate(RISERS_RIGHT + shared):
+    for k, net in enumerate(RISERS_RIGHT):
         d.risers[net] = right + 3.0 + k * 1.0
 
     # CAPACITORS

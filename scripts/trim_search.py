@@ -115,18 +115,12 @@ xcore coresupply 0 dump vcm vbsrc vbsnk vdp vdn vcasp vcasn wsp dsp wsn dsn selu
 """
 
 
-LADDER_NODES = {"tl1": 0.18, "tl2": 0.32, "tl3": 0.42, "tl4": 0.50, "tle": 0.56,
-                "t3m": 0.32, "t2m": 0.42, "t1m": 0.50, "t0m": 0.56}
-
-
 # Guesses near the working point let Newton converge at once. Without them source stepping
 # fails on most mismatch samples, and ngspice falls back to a transient op.
 def nodesets(vdd):
     guesses = {"vcm": vdd / 2, "irefres": vdd / 2, "refp": 0.68 * vdd, "refn": 0.32 * vdd,
                "vdp": 0.68 * vdd, "vdn": 0.32 * vdd, "vbsrc": vdd - 1.4, "vbsnk": 1.36,
-               "vcasp": 0.68 * vdd - 1.3, "vcasn": 0.32 * vdd + 1.03, "vgp": vdd / 2, "vgn": vdd / 2,
-               # the trim ladder's inner nodes, as an operating point at typical puts them
-               **{f"xcore.{node}": value for node, value in LADDER_NODES.items()}}
+               "vcasp": 0.68 * vdd - 1.3, "vcasn": 0.32 * vdd + 1.03, "vgp": vdd / 2, "vgn": vdd / 2}
     return ".nodeset " + " ".join(f"v({node})={value:.4f}" for node, value in guesses.items())
 
 
