@@ -543,6 +543,22 @@ Drawn core
   the met startup row rests on the quasi-static model; legs with a small
   gate area (a leg current divided from one unit) would remove it
   (listed, trim_leg_charge).
+- Legs divided from one sink unit in an M-2M ladder of fourteen units of
+  the sink's size (all gated by the sink bias, termination to vdda, iref's
+  sink copy 5.311 um) were tried, with the sink and ladder drawn in rows
+  of four (core about 123 by 259 um, DRC clean, LVS match). By hand the
+  startup cases read 15.9 to 16.0 us, also with the non-quasi-static
+  switch on every sink-sized device, the trim picked code 8 at every
+  corner, and the staircase at typical read 0.0110% FS. The clean-clone
+  CI of that revision (6951e58 with a note, 884952c) missed two rows met
+  before: direction_residual on mismatch sample 13 read -5.59 uV against
+  5 uV, and updown sample 9 found no DC point (gmin and source stepping
+  failed, transient op). The new devices change every later mismatch
+  draw, so these are other samples than before. The ladder was reverted;
+  the first CI of that revision, 6951e58, had also lost its slow_cold
+  staircase to an abort of ngspice with a heap corruption at the first
+  time point (glibc: corrupted size vs. prev_size), which the same deck
+  run by hand did not repeat (listed, cosim_crash).
 - The row direction_charge (extracted core alone, virtual grounds 5 mV
   apart) misses 0.02 fC a side. With the window and dump overlapping at
   both edges it read 0.51 fC at typical, with break before make at both

@@ -20,19 +20,19 @@ The whole circuit runs on transistors with the decoder in Icarus through d_cosim
 
 | row | limit | typical | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| updown_residual | <= 0.2 mV, 16 samples | -0.148 to -0.027 | | | met |
-| updown_residual_nominal | <= 0.2 mV | 0.102 | 0.022 | 0.130 | met |
+| updown_residual | <= 0.2 mV, 16 samples | -0.116 to +0.060 | | | met (CI of fad6207) |
+| updown_residual_nominal | <= 0.2 mV | 0.007 | 0.000 | 0.043 | met (CI of fad6207) |
 | imbalance_trimmed | <= 0.2 %, 16 samples | 0.014 to 0.095 | | | met |
 | imbalance_trimmed_nominal | <= 0.2 % | 0.011 (code 8) | 0.038 (code 8) | 0.026 (code 8) | met |
 | integrator_gain | >= 60 dB | 94.1 | 94.7 | 91.3 | met (schematic) |
 | integrator_ugb | >= 10 MHz | 17.8 | 14.5 | 21.6 | met (schematic) |
 | integrator_pm | >= 55 deg | 72.3 | 73.5 | 71.1 | met (schematic) |
 | refresh_residual | <= 1 mV | 0.0001 | 0.0008 | 0.0001 | met |
-| staircase_error | <= 0.5 % FS | 0.0102 | 0.0193 | 0.0159 | met (backward Euler, CI of 77b4b33) |
-| unit_step_typical | 97 to 103 mV | 100.88 | | | met (CI of 77b4b33) |
-| power | <= 2.5 mW | 2.27 | | | met (CI of 77b4b33) |
+| staircase_error | <= 0.5 % FS | 0.0187 | 0.0278 | 0.0183 | met (backward Euler, CI of fad6207) |
+| unit_step_typical | 97 to 103 mV | 100.90 | | | met (CI of fad6207) |
+| power | <= 2.5 mW | 2.27 | | | met (CI of fad6207) |
 | loop_pm, worst loop (iref) | >= 55 deg | 66.0 | 68.0 | 65.6 | met |
-| startup, ramp 1 us / 100 us, rst_n released at 15 us | <= 20 us | 15.9 / 15.9 | 16.1 / 15.9 | 15.9 / 15.9 | met in the CI of 696507f (schematic); in the CI of 77b4b33 the 100 us ramp at slow_cold stopped with a time step too small and gave no value, so the configuration fails (Design failures, Whole circuit) |
+| startup, ramp 1 us / 100 us, rst_n released at 15 us | <= 20 us | 15.9 / 15.9 | 16.1 / 15.9 | 15.9 / 15.9 | met in the CI of fad6207 (board feed and decap leaf); the figures rest on quasi-static device models (trim_leg_charge) |
 | direction_residual | <= 5 uV, 16 samples | -4.38 to +0.99 | | | met |
 | direction_residual_nominal | <= 5 uV | 1.06 | 0.61 | 1.75 | met |
 | pulse_charge_noise | <= 16 uV, estimate from .noise | 18.3 | 16.8 | 20.5 | missed, pending (schematic) |
