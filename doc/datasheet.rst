@@ -55,8 +55,8 @@ clk                             19.6608 MHz, duty cycle 48 to 52% (the unit step
                                 2 ps rms
 rst_n at power-up               low for at least 15 us after VDDA passes 90% of its value
 gain after power-up             the sink current comes within 0.02% of its final value
-                                20.6 / 24.1 / 18.8 us after the supply ramp starts at
-                                typical / slow_cold / fast_hot (``make bias-settle``:
+                                20.6 / 24.1 / 18.8 us after a 1 us supply ramp starts
+                                at typical / slow_cold / fast_hot (``make bias-settle``:
                                 references, core and integrators held in REFRESH,
                                 extracted core, quasi-static devices); the trim legs'
                                 own channel charge may take about 50 us (trim_leg_charge
@@ -104,7 +104,9 @@ Trim
 The documented search (doc/trim.rst) picks code 8 without mismatch at every corner. A code found
 at 27 C holds over temperature: on the 16 mismatch samples at typical, the imbalance at the
 code found at 27 C reads at most 0.097% at 0 C and 0.159% at 85 C, against 0.2% (doc/trim.rst,
-Temperature, extracted core).
+Temperature, extracted core). The search reads currents inside the IP, which no pin gives, and
+a code chosen on a chip from the drift of the output common mode balances the charge delivered
+per pulse instead, which is not the figure of the imbalance row (Sink trim, Search).
 
 Power
 -----

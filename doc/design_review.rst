@@ -339,10 +339,14 @@ the schematic with the core extracted.
        the idle drift of the integrators from its steps deck as LEAK_P
        and LEAK_N.
    * - U
-     - Figures in documents and comments that the netlists contradict.
+     - Figures in documents and comments that the netlists contradict,
+       or that lack their conditions.
      - The gate filter's corner (near 31 kHz, 5 to 6.5 us), the load of
        drv's reset drivers (50 to 75 fF) and the README are corrected.
-       drv.spice states each sizing reason once, over its group.
+       drv.spice states each sizing reason once, over its group. The
+       sink trim's Search section says that no pin gives the currents it
+       reads, and the settling and unit-step figures name their ramp and
+       corner.
    * - V
      - CI would not finish on a 2-core machine.
      - .ci/run prints its CPU time beside the wall time. The clean-clone

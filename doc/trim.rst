@@ -25,6 +25,13 @@ with both cells dumping. A positive value means the sink is short.
 The search reads at most six operating points. With monotonic steps of at most 0.4% the result
 is within half a step of zero.
 
+The search reads currents inside the IP, the net current into DUMP and the source current in
+the core supply, and no pin gives either of them. We run it in simulation, on each
+mismatch sample (Measurement). A code chosen on a chip from the drift of the output common mode
+over a run of pulses without a refresh balances the charge that each cell delivers per pulse
+instead. That is not the figure of the imbalance row, which is defined on the DC currents, so
+the two codes need not agree.
+
 Measurement
 -----------
 

@@ -1,6 +1,6 @@
 # ishcidac
 
-ishcidac is the audio DAC back end of a hearing and wearable chip on IHP SG13G2. It converts the 4-bit output of a second-order noise-shaping coder (OSR 32, 614.4 kHz) into a differential staircase by integrating unit current pulses. A pulse decoder turns each code change of k into k unit UP or DOWN pulses. One current source and one sink, both with drain-regulating amplifiers, steer those pulses onto two 8 pF integrating capacitors around class-AB amplifiers, and a held differential buffer drives the output. A unit moves the differential output by 100 mV (1.5 V full scale), and the target is 60 dB SNDR in a 9.6 kHz band.
+ishcidac is the audio DAC back end of a hearing and wearable chip on IHP SG13G2. It converts the 4-bit output of a second-order noise-shaping coder (OSR 32, 614.4 kHz) into a differential staircase by integrating unit current pulses. A pulse decoder turns each code change of k into k unit UP or DOWN pulses. One current source and one sink, both with drain-regulating amplifiers, steer those pulses onto two 8 pF integrating capacitors around class-AB amplifiers, and a held differential buffer drives the output. A unit moves the differential output by 100 mV at typical (1.5 V full scale), and the datasheet gives it at each corner (`doc/datasheet.rst`, Full scale). The target is 60 dB SNDR in a 9.6 kHz band.
 
 ```
  code[3:0] -> pulse_decoder -> drv ----------> core (drawn) ----------> ota_int x2 ---> hold -> ota_buf x2 -> outp/outn
@@ -43,7 +43,7 @@ The whole circuit runs on transistors with the decoder in Icarus through d_cosim
 | model_unit_step | <= 2 % | 0.038 | 0.008 | 0.016 | met (model against transistors) |
 | flow_setup, flow_hold, flow_violations | >= 0 ns, >= 0 ns, 0 | 42.59, 0.188, 0 | | | met (routed decoder, slow and fast corners) |
 
-Samples are fixed-seed mismatch draws at the typical corner. The nominal rows are the project's own, and run the sampled benches without mismatch at every corner. The staircase figures of the CI run are identical to those of `signoff sim` runs of the same deck before it. The whole-circuit decks feed every pin through a pad and the supplies through a board bypass and the bond wire (`benches/board.spice`). The staircase runs under backward Euler (gear of order 1). Under gear of order 2 and under trapezoidal integration it stops with a time step too small on the opening edge of drv's dump-off stages at some corners, where the Newton solution turns NaN after a rejected step, and trapezoidal integration adds a drift with time that moves with the step settings by more than the row's margin (listed as gear_stop, Design failures, Whole circuit). Backward Euler takes about four times as long. The first sample comes 1100 slots (55.9 us) after the supply ramp, with the clock stopped through most of the power-up: the sink bias comes within 0.1 mV (0.02% of the sink current) of its final value 20.6 / 24.1 / 18.8 us after the ramp at typical / slow_cold / fast_hot (`make bias-settle`, extracted core), but these devices are simulated quasi-static, and the trim legs' own channel charge may take about 50 us, as it did when the legs were drawn as stacks (trim_leg_charge, Design failures, Drawn core), and the run prints how far it moves during the samples (sink_move_mv). The direction and pulse-noise runs and the decoder-schedule run are described in `doc/direction.rst`. `tests/faults/refresh_counter.patch` is caught by the logic bench, `tests/faults/regamp_inverted_pair.patch` by the loops bench, `tests/faults/buffer_nmos_tail.patch` by the model's SNDR and `tests/faults/capacitor_via.patch` by LVS of the drawn core. The updown bench drives TRACK on the decoder's schedule and feeds the supplies through the board model and the decap leaf, and it fails a run whose gate references drift, which would mean that it did not start from a DC point. The direction bench still holds TRACK high (listed). The model rows come from the real-number model (`doc/model.rst`), whose parameters the model bench simulates at the same corner on the extracted core. The startup row releases rst_n 15 us after VDDA passes 90%, the minimum that the pin table states, feeds the supplies through the board model and the decap leaf, and reads the current step of the reset switches when REFRESH ends.
+Samples are fixed-seed mismatch draws at the typical corner. The nominal rows are the project's own, and run the sampled benches without mismatch at every corner. The staircase figures of the CI run are identical to those of `signoff sim` runs of the same deck before it. The whole-circuit decks feed every pin through a pad and the supplies through a board bypass and the bond wire (`benches/board.spice`). The staircase runs under backward Euler (gear of order 1). Under gear of order 2 and under trapezoidal integration it stops with a time step too small on the opening edge of drv's dump-off stages at some corners, where the Newton solution turns NaN after a rejected step, and trapezoidal integration adds a drift with time that moves with the step settings by more than the row's margin (listed as gear_stop, Design failures, Whole circuit). Backward Euler takes about four times as long. The first sample comes 1100 slots (55.9 us) after the supply ramp, with the clock stopped through most of the power-up: the sink bias comes within 0.1 mV (0.02% of the sink current) of its final value 20.6 / 24.1 / 18.8 us after a 1 us supply ramp starts at typical / slow_cold / fast_hot (`make bias-settle`, extracted core), but these devices are simulated quasi-static, and the trim legs' own channel charge may take about 50 us, as it did when the legs were drawn as stacks (trim_leg_charge, Design failures, Drawn core), and the run prints how far it moves during the samples (sink_move_mv). The direction and pulse-noise runs and the decoder-schedule run are described in `doc/direction.rst`. `tests/faults/refresh_counter.patch` is caught by the logic bench, `tests/faults/regamp_inverted_pair.patch` by the loops bench, `tests/faults/buffer_nmos_tail.patch` by the model's SNDR and `tests/faults/capacitor_via.patch` by LVS of the drawn core. The updown bench drives TRACK on the decoder's schedule and feeds the supplies through the board model and the decap leaf, and it fails a run whose gate references drift, which would mean that it did not start from a DC point. The direction bench still holds TRACK high (listed). The model rows come from the real-number model (`doc/model.rst`), whose parameters the model bench simulates at the same corner on the extracted core. The startup row releases rst_n 15 us after VDDA passes 90%, the minimum that the pin table states, feeds the supplies through the board model and the decap leaf, and reads the current step of the reset switches when REFRESH ends.
 
 ## Running it
 
